@@ -2,21 +2,36 @@
 # Makefile   Build, run and sign off the UWB low-band LNA
 # ----------------------------------------------------------------------------
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BUILD   := build
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BUILD    := build
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic typical test signoff pytest plots clean
+.PHONY: all logic layout typical crossings test signoff pytest plots clean
 
 # ============================================================================
 # Build
 # ============================================================================
 
-all: logic
+all: logic layout
 
 logic: $(BUILD)/logic/trim_sar_cosim.vvp
 
 $(BUILD)/logic/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv benches/logic/build_cosim.sh
 	sh benches/logic/build_cosim.sh $(BUILD)/logic
+
+# ============================================================================
+# Layout
+# ============================================================================
+# The drawn cells come from their scripts on every build, and the GDS is never
+# committed.
+
+DRAWN := lna_core bias_dac
+
+layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
+
+$(BUILD)/layout/%.gds: layout/%.py
+	@mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py -rd out=$(BUILD)/layout
 
 # ============================================================================
 # Whole circuit at the typical corner
@@ -25,6 +40,18 @@ $(BUILD)/logic/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv benches
 typical: all
 	signoff sim signoff/uwb_lna.toml function --corner tt
 	signoff sim signoff/uwb_lna.toml lna --corner tt
+
+# ============================================================================
+# Crossings, outside CI
+# ============================================================================
+
+CROSSINGS := ss_cold_bcs ss_hot_bcs ff_hot_low ff_cold_wcs tt_iref_low tt_iref_high \
+             ff_cold_iref_low ss_hot_iref_high
+
+crossings: all
+	@for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml lna --corner $$corner | grep "^lna $$corner" || exit 1; \
+	done
 
 # ============================================================================
 # Sign-off and tests

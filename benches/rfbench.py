@@ -182,7 +182,8 @@ def lna(env):
     folder, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
     lines = deck_head("lna bench: search, hold, sp and noise", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     lines += port_cards() + macro_cards()
-    lines += control(search_cards() + ["op", *margin_cards(), *rf_sweep_cards(71)])
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    lines += control(search_cards() + ["op", *margin_cards(netlist), *rf_sweep_cards(71)])
     build_logic(folder)
     log = run_ngspice(folder, "lna", lines)
     code, _, _ = held_code(folder, log, vdd)
@@ -380,36 +381,69 @@ def model(env):
 # ============================================================================
 # Headroom probes
 # ============================================================================
-# Vds less Vdsat of M1 and M2 at the held code, and of both replica sides at
-# the last strobe of the search. Nets are named as in the cells.
+# Margins are Vds less Vdsat: the core's at the held code, the replica's at
+# the last strobe of the search. Core devices are found in the netlist that
+# runs by their drain, gate and source nets, because a drawn lna_core comes
+# back from extraction finger by finger under new names. gm1 is summed over
+# every finger of M1, and R(Rpar) over every stripe of its rsil, each from the
+# device's own small-signal figure.
 
 CORE = "xdut.xopen.xcore"
 REPLICA = "xdut.xopen.xrep"
-CORE_DEVICES = {
-    "m1": (f"{CORE}.casc", "xdut.xopen.ls", f"@n.{CORE}.xm1.nsg13_lv_nmos[vdss]"),
-    "m2": ("xdut.xopen.lse_a", f"{CORE}.casc", f"@n.{CORE}.xm2.nsg13_lv_nmos[vdss]"),
+CORE_NODES = {
+    "casc":  f"{CORE}.casc",
+    "ls":    "xdut.xopen.ls",
+    "lse_a": "xdut.xopen.lse_a",
+    "vdd":   "vdd",
+    "src":   f"{CORE}.src",
+    "ssk":   f"{CORE}.ssk",
 }
+CORE_DEVICES = {
+    # name    drain    gate    source
+    "m1":  ("casc",  "lg_b", "ls"),
+    "m2":  ("lse_a", "vcas", "casc"),
+    "m3":  ("vdd",   "g3",   "src"),
+    "msk": ("src",   "vsk",  "ssk"),
+}
+RPAR = ("lse_a", "vdd")
 REPLICA_DEVICES = {
     "replica_a": (f"{REPLICA}.drain_a", f"{REPLICA}.source_a", f"@n.{REPLICA}.xmra1.nsg13_lv_nmos[vdss]"),
     "replica_b": (f"{REPLICA}.drain_b", f"{REPLICA}.source_b", f"@n.{REPLICA}.xmrb1.nsg13_lv_nmos[vdss]"),
 }
 
 
-def margin_cards():
-    """Printed after the op at the held code as 'vds_margin_NAME_mv = x'."""
+def core_figure_names():
+    return [f"vds_margin_{name}_mv" for name in CORE_DEVICES] + ["gm1_rpar"]
+
+
+def core_device(netlist, name):
+    """Probe path prefixes of every finger of a core device in the netlist that runs."""
+    fingers = rfmeas.devices_by_terminals(netlist, "lna_core", "sg13_lv_nmos", *CORE_DEVICES[name])
+    return [f"@n.{CORE}.{finger.lower()}.nsg13_lv_nmos" for finger in fingers]
+
+
+def margin_cards(netlist):
+    """Printed after the op at the held code as 'vds_margin_NAME_mv = x' and 'gm1_rpar = x'."""
     cards = []
-    for name, (drain, source, saturation) in CORE_DEVICES.items():
-        cards.append(f"let vds_margin_{name}_mv = 1000 * (v({drain}) - v({source}) - {saturation})")
+    for name, (drain, _, source) in CORE_DEVICES.items():
+        saturation = core_device(netlist, name)[0] + "[vdss]"
+        cards.append(f"let vds_margin_{name}_mv = 1000 * (v({CORE_NODES[drain]}) - v({CORE_NODES[source]}) - {saturation})")
         cards.append(f"print vds_margin_{name}_mv")
+    cards.append("let gm1 = 0")
+    cards += [f"let gm1 = gm1 + {finger}[gm]" for finger in core_device(netlist, "m1")]
+    cards.append("let rpar = 0")
+    cards += [f"let rpar = rpar + @n.{CORE}.{piece.lower()}.nr1[r_ac]"
+              for piece in rfmeas.series_chain(netlist, "lna_core", "rsil", *RPAR)]
+    cards += ["let gm1_rpar = gm1 * rpar", "print gm1_rpar"]
     return cards
 
 
 def print_core_margins(log):
-    """The margins that margin_cards printed; each must be there exactly once."""
-    for name in CORE_DEVICES:
-        found = [line.strip() for line in log.splitlines() if line.startswith(f"vds_margin_{name}_mv")]
+    """The figures that margin_cards printed; each must be there exactly once."""
+    for name in core_figure_names():
+        found = [line.strip() for line in log.splitlines() if line.startswith(f"{name} =")]
         if len(found) != 1:
-            raise MeasureError(f"the op at the held code printed {len(found)} lines of vds_margin_{name}_mv")
+            raise MeasureError(f"the op at the held code printed {len(found)} lines of {name}")
         print(found[0])
 
 

@@ -199,6 +199,141 @@ def average(time, values, start, stop):
 
 
 # ============================================================================
+# Printed values
+# ============================================================================
+
+def printed_values(text, names):
+    """Values that ngspice printed as 'name = number', each exactly once."""
+    values = {}
+    for name in names:
+        found = [line.split("=", 1)[1].strip() for line in text.splitlines()
+                 if line.split("=", 1)[0].strip() == name and "=" in line]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} lines of {name} printed, not one")
+        try:
+            values[name] = float(found[0].split()[0])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{name} = {found[0]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{name} is not finite")
+    return values
+
+
+# ============================================================================
+# Devices in a netlist
+# ============================================================================
+
+def subckt_instances(text, subckt):
+    """Instance cards of one subcircuit as token lists, continuation lines joined."""
+    cards = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and cards:
+            cards[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            cards.append(stripped)
+    inside, found, instances = False, False, []
+    for card in cards:
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            inside, found = True, True
+        elif head == ".ends" and inside:
+            inside = False
+        elif inside and head.startswith("x"):
+            instances.append([word for word in words if "=" not in word])
+    if not found:
+        raise MeasureError(f"the netlist has no subcircuit {subckt}")
+    return instances
+
+
+def devices_by_terminals(text, subckt, model, drain, gate, source):
+    """Names of every instance of model in subckt on these drain, gate and source nets.
+
+    A drawn device comes back from extraction under new names, finger by
+    finger, and with drain and source in either order, so benches find it by
+    its nets, which extraction keeps.
+    """
+    wanted = [net.lower() for net in (drain, gate, source)]
+    names = [words[0] for words in subckt_instances(text, subckt)
+             if words[-1].lower() == model.lower() and [word.lower() for word in words[1:4]] in (wanted, wanted[::-1])]
+    if not names:
+        raise MeasureError(f"no {model} in {subckt} with drain {drain}, gate {gate} and source {source}")
+    return names
+
+
+def series_chain(text, subckt, model, start, end):
+    """Names of the pieces of one resistor of model that runs from net start to net end.
+
+    Extraction returns a long resistor as stripes in series, joined by inner
+    nets that nothing else touches, so the chain is followed from start
+    through such nets until it reaches end.
+    """
+    instances = subckt_instances(text, subckt)
+    ports = set()
+    for line in text.splitlines():
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] == subckt.lower():
+            ports = {word for word in words[2:] if "=" not in word}
+    terminals = {}
+    for words in instances:
+        for net in words[1:-1]:
+            terminals[net.lower()] = terminals.get(net.lower(), 0) + 1
+    pieces = {words[0]: [word.lower() for word in words[1:3]] for words in instances
+              if words[-1].lower() == model.lower() and len(words) >= 4}
+    start, end = start.lower(), end.lower()
+    for first in [name for name, ends in pieces.items() if start in ends]:
+        chain, net, piece = [], start, first
+        while True:
+            chain.append(piece)
+            low, high = pieces[piece]
+            net = high if low == net else low
+            if net == end:
+                return chain
+            following = [name for name, ends in pieces.items() if net in ends and name != piece]
+            if net in ports or terminals.get(net) != 2 or len(following) != 1:
+                break
+            piece = following[0]
+    raise MeasureError(f"no chain of {model} in {subckt} from {start} to {end}")
+
+
+# ============================================================================
+# Trim DAC law
+# ============================================================================
+
+DAC_CODES = (0, 6, 15)
+
+
+def dac_errors(currents, nominal):
+    """Error in % of each code's current against (9 + code)/15 of nominal.
+
+    currents maps a code to its measured current, in the unit of nominal.
+    """
+    if nominal <= 0:
+        raise MeasureError("the nominal current must be positive")
+    errors = {}
+    for code, current in currents.items():
+        if not 0 <= code <= 15:
+            raise MeasureError(f"code {code} is outside 0 to 15")
+        errors[code] = 100 * (current / ((9 + code) / 15 * nominal) - 1)
+    return errors
+
+
+def dac(folder):
+    """dac_error_pct, the largest |error| over codes 0, 6 and 15, from the deck's log."""
+    log = Path(folder, "run.log")
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    names = [f"vg_current_code{code}_ua" for code in DAC_CODES] + ["vg_nominal_ua"]
+    values = printed_values(log.read_text(errors="replace"), names)
+    currents = {code: values[f"vg_current_code{code}_ua"] for code in DAC_CODES}
+    errors = dac_errors(currents, values["vg_nominal_ua"])
+    for code, error in errors.items():
+        print(f"dac_error_code{code}_pct = {error:.6g}")
+    print(f"dac_error_pct = {max(abs(error) for error in errors.values()):.6g}")
+
+
+# ============================================================================
 # Deck benches
 # ============================================================================
 
@@ -246,7 +381,7 @@ def run_actions(argv, actions, call):
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    return run_actions(argv, {"stability": stability, "loop": loop}, lambda action: action(folder))
+    return run_actions(argv, {"stability": stability, "loop": loop, "dac": dac}, lambda action: action(folder))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@
 * built from 16 um x 4 um fingers at 3.33 uA, each with a 16 um x 1 um
 * cascode finger on the iref line.
 
-xrbias    iref     nmir     vss           rppd w=1u l=18u                 $ 0.25 V at 50 uA
+xrbias    iref     nmir     vss           rppd w=1u l=18u b=0             $ 0.25 V at 50 uA
 xmcref    nmir     iref     nref     vss  sg13_lv_nmos w=240u l=1u ng=15
 xmref     nref     nmir     vss      vss  sg13_lv_nmos w=240u l=4u ng=15  $ 50 uA
 
@@ -33,45 +33,47 @@ xinv3n    code3_n  code3    vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Trim DAC
 * ----------------------------------------------------------------------------
-* I_t = (9 + code) / 15 x 2 iref, sunk from the vbp diode. Every bit is
+* I_t = (9 + code) / 15 x 3 iref, sunk from the vbp diode. Every bit is
 * steered and never switched off. A bit that is not selected dumps its
 * current into vdd through an NMOS follower, which holds its cascode drain
 * near the vbp level, so the mirror line sees no step when the code changes.
 * Fingers are 15.84 um (99 % of the unit), which centres the channel-length
-* error of the output mirror on the law.
+* error of the output mirror on the law. Keep that finger width and scale
+* by finger count, since wider fingers carry up to 8 % more current a um.
 
-xmbase    nbase    nmir     vss      vss  sg13_lv_nmos w=285.1u l=4u ng=18  $ 60 uA
-xmcbase   vbp      iref     nbase    vss  sg13_lv_nmos w=285.1u l=1u ng=18
+xmbase    nbase    nmir     vss      vss  sg13_lv_nmos w=427.68u l=4u ng=27 $ 90 uA
+xmcbase   vbp      iref     nbase    vss  sg13_lv_nmos w=427.68u l=1u ng=27
 
-xmbit0    nbit0    nmir     vss      vss  sg13_lv_nmos w=31.68u l=4u ng=2   $ 6.67 uA
-xmcbit0   obit0    iref     nbit0    vss  sg13_lv_nmos w=31.68u l=1u ng=2
-xsbit0    vbp      code0    obit0    vss  sg13_lv_nmos w=4u   l=0.13u ng=1
-xdbit0    vdd      code0_n  obit0    vss  sg13_lv_nmos w=4u   l=0.13u ng=1
+xmbit0    nbit0    nmir     vss      vss  sg13_lv_nmos w=47.52u l=4u ng=3   $ 10 uA
+xmcbit0   obit0    iref     nbit0    vss  sg13_lv_nmos w=47.52u l=1u ng=3
+xsbit0    vbp      code0    obit0    vss  sg13_lv_nmos w=6u   l=0.13u ng=1
+xdbit0    vdd      code0_n  obit0    vss  sg13_lv_nmos w=6u   l=0.13u ng=1
 
-xmbit1    nbit1    nmir     vss      vss  sg13_lv_nmos w=63.36u l=4u ng=4   $ 13.3 uA
-xmcbit1   obit1    iref     nbit1    vss  sg13_lv_nmos w=63.36u l=1u ng=4
-xsbit1    vbp      code1    obit1    vss  sg13_lv_nmos w=8u   l=0.13u ng=2
-xdbit1    vdd      code1_n  obit1    vss  sg13_lv_nmos w=8u   l=0.13u ng=2
+xmbit1    nbit1    nmir     vss      vss  sg13_lv_nmos w=95.04u l=4u ng=6   $ 20 uA
+xmcbit1   obit1    iref     nbit1    vss  sg13_lv_nmos w=95.04u l=1u ng=6
+xsbit1    vbp      code1    obit1    vss  sg13_lv_nmos w=12u  l=0.13u ng=2
+xdbit1    vdd      code1_n  obit1    vss  sg13_lv_nmos w=12u  l=0.13u ng=2
 
-xmbit2    nbit2    nmir     vss      vss  sg13_lv_nmos w=126.7u l=4u ng=8   $ 26.7 uA
-xmcbit2   obit2    iref     nbit2    vss  sg13_lv_nmos w=126.7u l=1u ng=8
-xsbit2    vbp      code2    obit2    vss  sg13_lv_nmos w=16u  l=0.13u ng=4
-xdbit2    vdd      code2_n  obit2    vss  sg13_lv_nmos w=16u  l=0.13u ng=4
+xmbit2    nbit2    nmir     vss      vss  sg13_lv_nmos w=190.08u l=4u ng=12 $ 40 uA
+xmcbit2   obit2    iref     nbit2    vss  sg13_lv_nmos w=190.08u l=1u ng=12
+xsbit2    vbp      code2    obit2    vss  sg13_lv_nmos w=24u  l=0.13u ng=4
+xdbit2    vdd      code2_n  obit2    vss  sg13_lv_nmos w=24u  l=0.13u ng=4
 
-xmbit3    nbit3    nmir     vss      vss  sg13_lv_nmos w=253.4u l=4u ng=16  $ 53.3 uA
-xmcbit3   obit3    iref     nbit3    vss  sg13_lv_nmos w=253.4u l=1u ng=16
-xsbit3    vbp      code3    obit3    vss  sg13_lv_nmos w=32u  l=0.13u ng=8
-xdbit3    vdd      code3_n  obit3    vss  sg13_lv_nmos w=32u  l=0.13u ng=8
+xmbit3    nbit3    nmir     vss      vss  sg13_lv_nmos w=380.16u l=4u ng=24 $ 80 uA
+xmcbit3   obit3    iref     nbit3    vss  sg13_lv_nmos w=380.16u l=1u ng=24
+xsbit3    vbp      code3    obit3    vss  sg13_lv_nmos w=48u  l=0.13u ng=8
+xdbit3    vdd      code3_n  obit3    vss  sg13_lv_nmos w=48u  l=0.13u ng=8
 
 * ----------------------------------------------------------------------------
 * Output mirror
 * ----------------------------------------------------------------------------
-* The core copies the vbp diode for its bleeder, so it stays one unit. The
-* unit needs about 0.56 V of Vsg at 160 uA at ss_cold, which leaves the
-* DAC cascodes 0.5 V at 1.08 V.
+* The core copies the vbp diode for its follower sink, and xmvcas copies it
+* for vcas, so every copy is drawn from the same unit. The unit needs about
+* 0.56 V of Vsg at 240 uA at ss_cold, which leaves the DAC cascodes 0.52 V
+* at 1.08 V.
 
-xmvbp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=160u l=1u ng=16
-xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=160u l=1u ng=16
+xmvbp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=240u l=1u ng=24
+xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 4 I_t into Mb
 
 * ----------------------------------------------------------------------------
 * Replica and comparator references
@@ -79,14 +81,14 @@ xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=160u l=1u ng=16
 * The comparator reference is the fraction a of iref, set by the width of
 * xmcmp and xmccmp alone (a = w / 240 um). Retune it here.
 
-xmcmp     ncmp     nmir     vss      vss  sg13_lv_nmos w=216.7u l=4u ng=13  $ a = 0.903
-xmccmp    icmp     ncasc    ncmp     vss  sg13_lv_nmos w=216.7u l=1u ng=13
+xmcmp     ncmp     nmir     vss      vss  sg13_lv_nmos w=248.8u l=4u ng=16  $ a = 1.037
+xmccmp    icmp     ncasc    ncmp     vss  sg13_lv_nmos w=248.8u l=1u ng=16
 
 * The icmp cascode leaves saturation whenever the comparator's sum node is
 * driven low, and its gate charge kicked the iref line and every DAC cascode
 * with it. Its gate is fed from the iref line through an RC filter, so that
 * the kick stays on its own node.
-xrcasc    iref     ncasc    vss           rppd w=0.5u l=180u              $ 92 kOhm
+xrcasc    iref     ncasc    vss           rppd w=0.5u l=180u b=0          $ 92 kOhm
 xccasc    ncasc    vss                    cap_cmim w=51.64u l=51.64u      $ 4 pF
 
 xmrefn    nrefn    nmir     vss      vss  sg13_lv_nmos w=240u l=4u ng=15  $ Rref sink, iref
@@ -100,12 +102,18 @@ xmrefp    irefp    pref     vdd      vdd  sg13_lv_pmos w=80u  l=2u ng=8   $ Rref
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
-* vcas is the Vgs of a short-channel diode plus 50 uA through rppd. Move it
-* with the length of xrcas (about 26 mV per um) or with the diode width.
+* vcas is a copy of I_t through one finger of M2 on a source resistor. The
+* finger runs at M2's current density with M2's source-bulk voltage, so M1's
+* Vds follows the drop across xrcas. An rsil drop at I_t scales as Id/gm of
+* M1 under the trim, which tracks M1's Vdsat.
 
-xmcasp    vcas     pref     vdd      vdd  sg13_lv_pmos w=80u l=2u ng=8    $ 50 uA
-xrcas     vcas     nclamp   vss           rppd w=0.5u l=11.3u             $ 0.29 V at tt
-xrclamp   nclamp   ncasd    vss           rppd w=0.5u l=6u                $ clamp gate, 0.15 V up
+xmvcas    vcas     vbp      vdd      vdd  sg13_lv_pmos w=240u l=1u ng=24  $ I_t
+xmcasn    vcas     vcas     ncas     vss  sg13_lv_nmos w=3.45u l=0.13u ng=1 $ M2's current density
+xrcas     ncas     vss      vss           rsil w=1u l=420u b=0
+
+* clamp gate
+xmcasp    nclamp   pref     vdd      vdd  sg13_lv_pmos w=80u l=2u ng=8    $ 50 uA
+xrclamp   nclamp   ncasd    vss           rppd w=0.5u l=6u b=0            $ 0.15 V up
 xmcasd    ncasd    ncasd    vss      vss  sg13_lv_nmos w=8u l=0.13u ng=4
 
 * ----------------------------------------------------------------------------

@@ -30,8 +30,9 @@ xrrefa    vg        irefn     vss            rsil w=1u l=172u b=0
 * ----------------------------------------------------------------------------
 * Replica pair
 * ----------------------------------------------------------------------------
-* Each side is 16 fingers of M1's 4 um unit in eight instances, 1/8.25 of
-* M1. The pair's area sets most of the spread of gm at the trip.
+* Each side is 16 fingers of M1's 4 um unit in eight instances, against
+* M1's 153 fingers. The pair's area sets most of the spread of gm at the
+* trip.
 
 xmra1     drain_a   irefn     source_a  vss  sg13_lv_nmos w=8u l=0.13u ng=2
 xmra2     drain_a   irefn     source_a  vss  sg13_lv_nmos w=8u l=0.13u ng=2
@@ -51,11 +52,11 @@ xmrb6     drain_b   irefp     source_b  vss  sg13_lv_nmos w=8u l=0.13u ng=2
 xmrb7     drain_b   irefp     source_b  vss  sg13_lv_nmos w=8u l=0.13u ng=2
 xmrb8     drain_b   irefp     source_b  vss  sg13_lv_nmos w=8u l=0.13u ng=2
 
-* The source resistors copy the DC resistance of Ls (1.081 Ohm) scaled by
+* The source resistors copy the DC resistance of Ls (1.206 Ohm) scaled by
 * M1 : replica = 153 : 16 fingers, as Rsb does for Mb. Scale both with R(Ls).
 
-xrsa      source_a  vss       vss            rsil w=8u l=10.5u b=0    $ 10.3 Ohm
-xrsb      source_b  vss       vss            rsil w=8u l=10.5u b=0    $ 10.3 Ohm
+xrsa      source_a  vss       vss            rsil w=8u l=11.91u b=0   $ 11.5 Ohm
+xrsb      source_b  vss       vss            rsil w=8u l=11.91u b=0   $ 11.5 Ohm
 
 * ----------------------------------------------------------------------------
 * Cascodes

@@ -91,8 +91,11 @@ the core's own bench to 6.7 dB in the macro. The core's bench had held vcas
 with an ideal source, but bias_dac makes vcas from a current into rppd and a
 diode, which is kiloohms at RF, so the gates of M2 and M4 followed the drain
 swing through their overlap capacitance. A 4 pF cap_cmim from vcas to vss was
-added inside the core. The omission is kept as a planted fault
-(tests/faults/vcas_no_decoupling.patch), which the function row catches.
+added inside the core. Since the core is drawn, the planted fault
+(tests/faults/vcas_no_decoupling.patch) leaves the decap's bottom plate
+unconnected in the schematic and the layout alike, so that LVS still matches
+and the function row catches the floating vcas (9.63 dB at tt, extracted
+core, signoff sim).
 
 1.9 Search one code low after the core changed
 ----------------------------------------------
@@ -103,6 +106,102 @@ settled at code 5 at tt. The replica's source resistors were rescaled to
 from 0.8925 to 0.903, which puts the trip at tt about half a code above
 code 6. vcas was raised to 0.94 V at tt by lengthening xrcas to 11.3 um, as the
 second core needs 0.95 V.
+
+1.10 Follower sink in triode at slow MOS with bcs passives
+-----------------------------------------------------------
+
+At slow MOS, bcs passives, 105 C and 1.08 V the band floor read 10.93 dB at
+code 8. M1's Vds margin of 90 mV was a lesser term: the sink Msk had 133 mV of
+Vds against 273 mV of Vdsat, so it loaded the 50 ohm output. Msk was doubled
+to 216 fingers (36 I_t) and Rsk cut to 10.2 ohm, so that its drop is about
+0.1 V at the 8 mA of the slow, cold crossing. The lna bench now prints the
+margins of M3 and Msk beside those of M1 and M2.
+
+1.11 Wider follower sloped the band
+-----------------------------------
+
+M3 at 32 and 44 fingers raised S21 at 4 GHz by 1.5 to 1.8 dB but loaded the
+series-peaked node, so the band sloped (14.6 dB at 3.1 GHz against 13.2 dB
+at 4.85 GHz at tt) and, with the trim holding 4 GHz, the ss_hot floor fell.
+M3 stays at 22 fingers, and the headroom of the slow, cold crossing comes
+from Msk and Rsk.
+
+1.12 Cin under the MIM size limit
+---------------------------------
+
+Cut to 3 pF, Cin moved S11 at ss_hot from -8.5 to -6.2 dB at the same Lg,
+and still cost 0.44 dB of S11 and 0.07 dB of NF after Lg and C1 were
+re-centred. Cin is 8.3 pF in one 74.5 um square MIM (5550 um2), under MIM.g.
+
+1.13 Plate of Cc on the follower gate
+-------------------------------------
+
+With the MIM bottom plates estimated on the schematic (8.34 aF/um2), the
+16.8 fF plate of Cc on g3 cost 0.53 dB of the ss_hot floor and 0.18 dB of NF,
+and re-centring Lse recovered under 0.1 dB. Cfb and Cout were turned over, so
+that their plates sit on fbc and on the follower source, where they cost
+under 0.02 dB. Cc keeps its plate on g3, which stays the most sensitive node
+of the core.
+
+1.14 DAC scaled by finger width read 24% high
+---------------------------------------------
+
+I_nom was first raised to 150 uA by widening the DAC fingers to 23.76 um.
+Every code came out 24% high, because the kit's model gives about 8% more
+current a micrometre at the wider finger. The DAC keeps its 15.84 um finger
+and is scaled by finger count (base 27, bits 3, 6, 12 and 24 fingers), and
+the comparator copy xmcmp was moved to 16 fingers near the same width, with
+its fraction set by simulation instead of by the width ratio.
+
+1.15 Supply power over 14 mW at tt
+----------------------------------
+
+With Rpar at 130 ohm the function bench read 14.38 mW at tt. Every change
+that flattens the ss_hot band lowers the gain per current, so the trim raises
+I_t at tt, and a code step costs about 1.1 mW there. Rpar went back to
+142 ohm and I_nom up to 150 uA, so that ss_hot rests on the code 0 rail with
+gm above its target, which holds its floor and NF without current at tt.
+
+1.16 Benches settled one code apart
+-----------------------------------
+
+With the trip near a code boundary the function bench settled at code 4 and
+the lna bench at code 3. The comparator copy was scanned on the lna bench at
+tt and set to 248.8 um, in the middle of code 2.
+
+1.17 vcas copy in triode at -40 C and 1.08 V
+--------------------------------------------
+
+The PMOS copy of I_t that feeds vcas runs out of Vsd at -40 C and 1.08 V and
+delivers about 19% less than I_t at the slow, cold crossing. It was left so,
+because vcas then limits itself below the supply and M1 keeps 98 mV of
+margin there, against 82 mV before.
+
+1.18 Layout traps
+-----------------
+
+The kit's PCells and decks met the layout with the traps below, each fixed in
+the layout scripts.
+
+* The nmos PCell leaves every gate finger unconnected, so the scripts draw
+  the poly bars and contacts.
+* The PCell floors w/ng to 5 nm (285.1/18 gives 15.835 um), so gate
+  extensions drawn at the unrounded height left 5 nm poly notches (Gat.b).
+  The scripts round the same way.
+* The rsil PCell has no bends, so every long rsil is a row of straight
+  stripes in series, each with its own l. LVS adds them, and the extracted
+  netlist carries the heads of every stripe (xrcas simulates about 2.5%
+  high).
+* A bent rppd read about 1.2 um longer a bend in LVS, so every rppd is drawn
+  straight.
+* PMOS PCells 0.5 um apart left a pSD notch (pSD.b), an L-shaped nwell left
+  an nBuLay notch (NBL.b), and one ntap on a wide PMOS broke LU.a. The PMOS
+  devices stand 1.0 um apart, the nwell is widened, and Msp has a tap on each
+  side.
+* A TopMetal1 tab stacked down onto its own MIM's bottom plate shorted vg to
+  vss. Tab stacks are kept clear of the plates.
+* Resistors placed by fixed offsets overlapped (fb shorted to lse_a). Every
+  resistor is placed from the bounding box of the one before.
 
 2. Attempts at Missed Limits
 ============================

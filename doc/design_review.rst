@@ -20,6 +20,12 @@ in signoff/pending until it is met. Rows R17 to R19 are changes made to the
 plan after the review, each checked by simulation on the cases that the
 review worked for the plan.
 
+The plan was revised once the first circuit ran on the schematic at every
+corner (re-centred trim range, crossings, drawn lna_core and bias_dac). One
+reviewer read the revised plan with the specification, the locked limits,
+the notes and the cells, by hand calculation. Its five findings are R20 to
+R24.
+
 2. Findings
 ===========
 
@@ -172,3 +178,52 @@ The findings are listed below with their severity.
      - Rpar (rsil) across the drain sets the gain, Lsh with 10.3 ohm tunes
        the drain and carries the DC, and the bleeder is removed.
      - Rows s21_settled (20 samples at each corner) and s21_typical.
+   * - R20
+     - Cin (10,667 um2) breaks the kit's MIM.g limit of 5625 um2, and the
+       schematic has no MIM bottom plates, which would put about 89 fF on
+       the pad node at RF and move S11 at ss_hot by up to 1.2 dB.
+     - serious
+     - Every MIM at or under 5625 um2 (Cin 8.3 pF, 5550 um2). The plates
+       were estimated on the schematic at 8.34 aF/um2 while the input was
+       re-centred (Lg 1.74 nH), Cfb and Cout turned so that their bottom
+       plates face fbc and the follower source, and the estimates removed
+       once the core was drawn, because extraction adds the plates.
+     - The drc check of signoff/lna_core.toml, and row s11_band on the
+       extracted core.
+   * - R21
+     - At the code 0 rail, Mb's own mismatch (sigma Vth 3.1 mV) reaches M1
+       untrimmed, about 0.25 dB of S21 at one sigma.
+     - serious
+     - Mb runs at M1's current density over 12 fingers (sigma Vth 1.6 mV),
+       with Rsb scaled to match. ss_hot rests on the code 0 rail with gm
+       above its target.
+     - Project row s21_band_ss_hot_mismatch (lna bench, 20 samples at
+       ss_hot) and row s21_settled at ss_hot.
+   * - R22
+     - Re-centring Lsh does not recover the capacitance that the layout adds
+       at the cascode drain (about 0.06 dB a 10 fF stays lost), and ss_hot
+       had 0.17 dB of margin.
+     - serious
+     - The band floor at the worst corner was raised by more than 1 dB on
+       the schematic (third margin attempt in the design notes), and
+       lse_a, casc, lg_b and g3 got capacitance ceilings from the re-tuned
+       sensitivity.
+     - Row s21_band on the extracted core, and the extracted capacitance of
+       each net against its ceiling in the design notes.
+   * - R23
+     - At slow MOS, bcs passives, -40 C and 1.08 V the follower needs about
+       1.18 V, and vcas from iref through rppd leaves M1 about 0.17 V, so
+       more DAC range alone is worth only 0.45 dB.
+     - serious
+     - Rsk's drop cut to about 0.1 V with a wider sink, vcas taken from a
+       copy of I_t through one M2 finger on rsil, and I_nom raised to
+       150 uA so that this crossing settles at code 10.
+     - The Vds margins of M3 and Msk that the lna bench prints, and the
+       crossing runs of make crossings in the design notes.
+   * - R24
+     - A crossing kept as a corner would never run the settled window,
+       because s21_settled names its corners in the lock.
+     - moderate
+     - No crossing fails once the headroom is mended, so none is kept as a
+       corner and none needs its own settled row.
+     - The crossing runs of make crossings in the design notes.

@@ -321,7 +321,101 @@ def test_replica_margins_at_the_last_strobe(capsys):
 
 
 def test_core_margins_must_all_be_printed(capsys):
-    rfbench.print_core_margins("vds_margin_m1_mv = 1.7e+02\nvds_margin_m2_mv = 6.1e+02\n")
-    assert capsys.readouterr().out.splitlines() == ["vds_margin_m1_mv = 1.7e+02", "vds_margin_m2_mv = 6.1e+02"]
+    lines = ["vds_margin_m1_mv = 1.7e+02", "vds_margin_m2_mv = 6.1e+02", "vds_margin_m3_mv = 4.5e+02",
+             "vds_margin_msk_mv = 1.2e+02", "gm1_rpar = 8.6e+00"]
+    rfbench.print_core_margins("\n".join(lines) + "\n")
+    assert capsys.readouterr().out.splitlines() == lines
+    for missing in range(len(lines)):
+        with pytest.raises(MeasureError):
+            rfbench.print_core_margins("\n".join(lines[:missing] + lines[missing + 1:]) + "\n")
     with pytest.raises(MeasureError):
-        rfbench.print_core_margins("vds_margin_m1_mv = 1.7e+02\n")
+        rfbench.print_core_margins("\n".join(lines + lines[-1:]) + "\n")
+
+
+# ============================================================================
+# Trim DAC law
+# ============================================================================
+
+def dac_log(currents, nominal=100.0):
+    lines = [f"vg_current_code{code}_ua = {value:.6e}" for code, value in currents.items()]
+    return "\n".join(["Circuit: * dac bench", *lines, f"vg_nominal_ua = {nominal:.6e}", ""])
+
+
+def test_dac_errors_known_answer_and_sign():
+    errors = rfmeas.dac_errors({0: 61.2, 6: 100.0, 15: 156.8}, 100.0)
+    assert errors[0] == pytest.approx(2.0, abs=1e-9)
+    assert errors[6] == pytest.approx(0.0, abs=1e-9)
+    assert errors[15] == pytest.approx(-2.0, abs=1e-9)
+    assert rfmeas.dac_errors({15: 80.0}, 100.0)[15] == pytest.approx(-50.0, abs=1e-9)
+
+
+def test_dac_picks_the_largest_error_in_either_order(tmp_path, capsys):
+    for currents in ({0: 60.6, 6: 100.0, 15: 152.0}, {0: 57.0, 6: 100.0, 15: 160.8}):
+        (tmp_path / "run.log").write_text(dac_log(currents))
+        rfmeas.dac(tmp_path)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["dac_error_pct"]) == pytest.approx(5.0, abs=1e-4)
+
+
+def test_dac_refuses_a_missing_code(tmp_path):
+    (tmp_path / "run.log").write_text(dac_log({0: 60.0, 15: 160.0}))
+    with pytest.raises(MeasureError):
+        rfmeas.dac(tmp_path)
+
+
+def test_dac_refuses_a_garbled_or_repeated_line(tmp_path):
+    text = dac_log({0: 60.0, 6: 100.0, 15: 160.0})
+    (tmp_path / "run.log").write_text(text.replace("vg_current_code6_ua = 1", "vg_current_code6_ua = x1"))
+    with pytest.raises(MeasureError):
+        rfmeas.dac(tmp_path)
+    (tmp_path / "run.log").write_text(text + "vg_current_code6_ua = 1.0e+02\n")
+    with pytest.raises(MeasureError):
+        rfmeas.dac(tmp_path)
+
+
+def test_dac_refuses_a_missing_log(tmp_path):
+    with pytest.raises(MeasureError):
+        rfmeas.dac(tmp_path)
+
+
+# ============================================================================
+# Devices in a netlist
+# ============================================================================
+
+NETLIST = (CASES / "core_netlist.spice").read_text()
+
+
+def test_devices_found_by_their_nets_in_their_own_subcircuit():
+    assert rfmeas.devices_by_terminals(NETLIST, "lna_core", "sg13_lv_nmos", "casc", "lg_b", "ls") == ["X0"]
+    assert rfmeas.devices_by_terminals(NETLIST, "LNA_CORE", "sg13_lv_nmos", "lse_a", "vcas", "casc") == ["X1", "X3"]
+    assert rfmeas.devices_by_terminals(NETLIST, "lna_core", "sg13_lv_pmos", "lse_a", "vcas", "casc") == ["X2"]
+
+
+def test_devices_with_drain_and_source_swapped_are_found():
+    assert rfmeas.devices_by_terminals(NETLIST, "lna_core", "sg13_lv_nmos", "ls", "lg_b", "casc") == ["X0"]
+    assert rfmeas.devices_by_terminals(NETLIST, "lna_core", "sg13_lv_nmos", "casc", "vcas", "lse_a") == ["X1", "X3"]
+
+
+def test_devices_on_other_nets_or_in_a_missing_subcircuit_fail():
+    with pytest.raises(MeasureError):
+        rfmeas.devices_by_terminals(NETLIST, "lna_core", "sg13_lv_nmos", "casc", "ls", "lg_b")
+    with pytest.raises(MeasureError):
+        rfmeas.devices_by_terminals(NETLIST, "lna_core", "sg13_lv_pmos", "casc", "lg_b", "ls")
+    with pytest.raises(MeasureError):
+        rfmeas.devices_by_terminals(NETLIST, "bias_dac", "sg13_lv_nmos", "casc", "lg_b", "ls")
+
+
+def test_series_chain_follows_the_stripes_of_one_resistor_either_way():
+    assert rfmeas.series_chain(NETLIST, "lna_core", "rsil", "lse_a", "vdd") == ["X11", "X12", "X13"]
+    assert rfmeas.series_chain(NETLIST, "lna_core", "rsil", "vdd", "lse_a") == ["X13", "X12", "X11"]
+    assert rfmeas.series_chain(NETLIST, "lna_core", "rsil", "lse_a", "lse_b") == ["X14", "X15"]
+
+
+def test_series_chain_refuses_a_branch_a_port_or_a_missing_end():
+    branched = NETLIST.replace("X17 fb tap", "X17 n1 tap")
+    with pytest.raises(MeasureError):
+        rfmeas.series_chain(branched, "lna_core", "rsil", "lse_a", "vdd")
+    with pytest.raises(MeasureError):
+        rfmeas.series_chain(NETLIST, "lna_core", "rsil", "lse_a", "fb")
+    with pytest.raises(MeasureError):
+        rfmeas.series_chain(NETLIST, "lna_core", "rsil", "lse_a", "gnd")
