@@ -247,34 +247,97 @@ The lna bench then read ss_hot at 11.17 dB band floor and 4.37 dB NF, with S11
 at -8.49 dB, the corner that binds all three. Both rows are met in the
 sign-off run, with margins of 0.17 dB and 0.13 dB.
 
+2.4 Margin before drawing, on the schematic
+-------------------------------------------
+
+The drawn core was to keep at least 0.5 dB on the S21 floor, 0.2 dB on NF and
+0.5 dB on S11 at its worst corner. The figures below are S21 floor, NF and
+S11 in dB. Attempts 1 and 2 ranked the changes on a scratch deck that held
+gm1 R(Rpar) at its tt value in place of the search. Attempt 3 is the lna
+bench on the schematic.
+
+=======  ================================================  ====================  ====================
+Attempt  Change                                            tt                    ss_hot
+=======  ================================================  ====================  ====================
+1        M3 32 fingers, Msk 184, Rsk 18 ohm, Cin 3 pF      11.81 / 4.06 / -8.30  9.67 / 5.25 / -7.15
+2        M3 22, Msk 216, Rsk 10 ohm, Cin 8.3 pF, Rpar 130  12.38 / 3.19 / -11.01 11.53 / 4.07 / -9.09
+3        I_nom 150 uA by finger count, Rpar 142, coils     12.36 / 3.35 / -10.73 12.25 / 3.89 / -9.36
+=======  ================================================  ====================  ====================
+
+Attempt 2 drew 13.5 mW at tt. Attempt 3 kept 1.20 dB on the floor (ff_cold),
+0.61 dB on NF and 1.36 dB on S11 (ss_hot) on the schematic, with ss_hot on the
+code 0 rail and gm above its target.
+
+2.5 Margin on the extracted core
+--------------------------------
+
+Drawn and extracted, the core lost most of that margin at the 4.85 GHz edge:
+at the schematic's coils the ss_hot floor read 9.85 dB and tt 11.09 dB
+(signoff sim, lna bench, extracted lna_core and bias_dac). The attempts to
+win it back are listed below with the ss_hot floor, each with S21 at 4 GHz at
+tt held inside 12.8 to 13.2 dB.
+
+=======  ==============================================================  ===============
+Attempt  Change                                                          ss_hot floor
+=======  ==============================================================  ===============
+1        Lsh and Lse re-centred                                          10.78 dB
+2        all four coils on a 54-point grid                               11.00 dB
+3        Cc redrawn at 1.5 and 1.0 pF, coils re-centred (scratch copy)    11.11 dB
+4        follower moved under Cc, lse_b and g3 feeds shortened, coils    11.25 dB
+=======  ==============================================================  ===============
+
+Attempt 4 is the design (Lg 1.65, Ls 0.48, Lsh 4.9 and Lse 5.4 nH). It keeps
+0.25 dB on the floor at ss_hot (11.09 dB at the worst of 20 mismatch
+samples), 0.22 dB on NF (4.28 dB) and 0.65 dB on S11, so the floor margin is
+missed and stands in signoff/pending. Rse at 600 or 1400 ohm, Rpar at 125 ohm
+and M3 at 16 fingers each read lower. A DC-coupled follower (Cc and Rg3
+removed, lse_b tied to g3) read 11.60 dB at ss_hot on an edited extracted
+netlist, not a drawn layout, but costs the sink 57 mV of margin at ss_cold,
+which the slow, cold crossing (60 mV) does not have.
+
+The extracted capacitance of the sensitive nets is compared below with the
+ceilings that the schematic's sensitivity gave (Lsh re-centred, ceilings
+together over the schematic's 10 fF wire estimates).
+
+=======  ================  ==============  ===================================
+Net      Extracted (fF)    Ceiling (fF)    Largest part
+=======  ================  ==============  ===================================
+lse_a    36.0              60              20.3 to casc (M2's own stripes)
+casc     115.2             50              77.6 to ls (M1's own stripes)
+lg_b     54.7              35              27.1 to vss (gate bar fringe)
+g3       30.2              26.8            23.9 to vss (Cc's bottom plate)
+=======  ================  ==============  ===================================
+
+casc, lg_b and g3 exceed their ceilings. Most of casc and lg_b belongs to
+the PCells' own stripes and gate bars, which routing does not change.
+
 3. Crossings
 ============
 
-The shortest bench that runs the search, lna, was run once outside CI at the
-crossings that the specification's ranges allow, on the final schematic. The
-corners were added to a scratch copy of the configuration only. The results
-are listed below (S21 and NF are the worst over 3.1 to 4.85 GHz).
+The lna bench was run once outside CI at each crossing of the
+specification's ranges, on the extracted lna_core and bias_dac with the other
+blocks as schematics (make crossings, which runs
+`signoff sim benches/crossings.toml lna --corner NAME`, where every corner's
+settings are given). S21 and NF are the worst over 3.1 to 4.85 GHz, margins
+are Vds less Vdsat in mV.
 
-=====================================  ====  ==========  ==========  =======  ===========
-Crossing                               Code  S21 (dB)    S21 4 GHz   NF (dB)  S11 (dB)
-=====================================  ====  ==========  ==========  =======  ===========
-ss, 1.08 V, -40 C, bcs passives        15    10.32       10.56       2.91     -12.63
-ss, 1.08 V, 105 C, bcs passives        8     10.93       11.52       3.98     -9.98
-ff, 1.08 V, 105 C, typical passives    1     11.48       12.19       4.26     -9.08
-ff, 1.32 V, -40 C, wcs passives        5     12.70       13.12       2.89     -11.04
-tt, iref 10% low                       8     12.44       12.98       3.46     -10.27
-tt, iref 10% high                      4     12.54       13.05       3.39     -10.40
-ff_cold, iref 10% low                  15    11.93       12.16       3.05     -12.34
-ss_hot, iref 10% high                  0     11.21       12.12       4.35     -8.52
-=====================================  ====  ==========  ==========  =======  ===========
+==================  ================================  ====  =========  =========  =====  ======  ==========  ============
+Corner              Settings                          Code  S21 (dB)   S21 4 GHz  NF     S11     M1 / Msk    gm1 R(Rpar)
+==================  ================================  ====  =========  =========  =====  ======  ==========  ============
+ss_cold_bcs         ss, 1.08 V, -40 C, bcs passives   10    11.59      12.58      2.81   -11.41  100 / 60    9.04
+ss_hot_bcs          ss, 1.08 V, 105 C, bcs passives   3     11.19      12.70      4.16   -9.36   136 / 100   9.56
+ff_hot_low          ff, 1.08 V, 105 C, typ. passives  0     11.59      13.19      4.16   -8.92   164 / 223   10.35
+ff_cold_wcs         ff, 1.32 V, -40 C, wcs passives   2     12.00      13.38      2.95   -10.30  172 / 432   9.24
+tt_iref_low         tt, iref 10% low                  3     11.50      12.98      3.59   -9.65   171 / 282   9.18
+tt_iref_high        tt, iref 10% high                 1     11.69      13.17      3.53   -9.73   176 / 277   9.40
+ff_cold_iref_low    ff_cold, iref 10% low             9     11.83      12.86      2.85   -11.42  181 / 374   8.94
+ss_hot_iref_high    ss_hot, iref 10% high             0     11.94      13.83      4.06   -8.84   161 / 123   11.55
+==================  ================================  ====  =========  =========  =====  ======  ==========  ============
 
-Slow MOS with bcs passives fails in two ways. At -40 C the gm target needs
-about 174 uA, beyond code 15, as the review found for the plan, and the gain
-falls under 11 dB. At 105 C the band floor reads 10.93 dB at code 8, and the
-cause has not been traced yet.
-The two iref cases at the extreme corners rail at a code end while meeting the
-rows. These four cases stand in the pending list. A wider DAC range would
-close the railing cases.
+Every crossing meets the rows, so none is kept as a corner. The slow, cold
+crossing now settles at code 10, with five codes to spare, and the slow, hot
+one was traced to the follower sink in triode (section 1.10). ss_hot_bcs keeps
+the least floor, 0.19 dB.
 
 4. Bench Notes
 ==============
