@@ -331,21 +331,16 @@ section 9.
 9. Open Items
 =============
 
-The items below are open. Each stands in signoff/pending with its reason.
+lna_core and bias_dac are drawn and every row runs on their extracted
+netlists, but the figures of section 4 above still come from the schematic
+run of commit 78f7738 and have not yet been replaced by those of the
+extracted core. The extracted figures are in the README and in the Design
+Notes, sections 2.5 and 3. The items below stand in signoff/pending.
 
-===========================  ==================================================
-Item                         State
-===========================  ==================================================
-Layout of lna_core and       not drawn: no DRC, LVS or extraction, and every
-bias_dac                     row runs on the schematic
-Layout fault                 comes with the drawn core
-Slow MOS, bcs passives,      the search rails at code 15 and S21 reads
--40 C                        10.32 dB at the band edge
-Slow MOS, bcs passives,      S21 reads 10.93 dB at the band edge at code 8
-105 C
-ff_cold with iref 10% low    rails at code 15, rows met
-ss_hot with iref 10% high    rails at code 0, rows met
-===========================  ==================================================
-
-The margins of the met rows at ss_hot are thin: 0.17 dB on the band floor,
-0.13 dB on NF and 0.49 dB on S11.
+=========================  ====================================================
+Item                       State
+=========================  ====================================================
+NF stretch                 4.28 dB at ss_hot against 3.5 dB, gates nothing
+S21 floor margin, ss_hot   0.25 dB of the 0.5 dB aimed for, row met
+lna_core gain row          judged with replica and comparator as schematics
+=========================  ====================================================

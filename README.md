@@ -22,28 +22,24 @@ A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an 
 
 ## Results
 
-The figures below come from `signoff run signoff/uwb_lna.toml` on the cells of commit 78f7738, all on the schematic (no layout is drawn yet), with the trim search on transistors and the logic in the loop. Each is the worst over the four corners (tt, ss_cold, ss_hot, ff_cold) unless a corner is named. The run ends SIGNOFF PASS: every row of this configuration (kind models) is met on the schematic. That configuration does not judge layout, so the macro is not finished: the layout of lna_core and bias_dac, the planted layout fault and four crossings run outside CI stand open in signoff/pending, which CI prints. The whole of .ci/run took 3 min 29 s of wall time on 8 cores in a clean clone.
+lna_core and bias_dac are drawn in KLayout from the kit's PCells (layout/, `make layout`), with zero DRC errors and an LVS match in their own configurations (signoff/lna_core.toml, signoff/bias_dac.toml), and every row of signoff/uwb_lna.toml simulates their extracted netlists, with gm_replica and gm_comparator as schematics. The figures below come from `signoff sim signoff/uwb_lna.toml BENCH --corner NAME` on the extracted core of commit 3256bf6's cells and layout (lna, settle, function and stability benches), the worst over the four corners.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| S21, 3.1 to 4.85 GHz | at least 11 dB | 11.17 dB | ss_hot |
-| NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.37 dB | ss_hot |
-| S11, 3.1 to 4.85 GHz | at most -8 dB | -8.49 dB | ss_hot |
-| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 27.2 / 0.56 | ss_hot |
-| Phase margin of the active feedback loop | at least 45 deg | 180 deg (gain under one) | every corner |
-| S21 at 4 GHz at the settled code, 20 mismatch samples a corner | 11 to 15 dB | 11.51 to 13.57 dB | ss_hot, tt |
-| S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 13.10 dB (code 6) | tt |
-| Burst gain after power-up and trim (function bench) | at least 11 dB | 13.04 dB at tt, 11.97 dB | ss_hot |
-| Supply power after trim | at most 14 mW at tt | 11.22 mW | tt |
-| Model S21 against transistors at 4 GHz | at most 0.5 dB | 0.20 dB | ss_hot |
-| IIP3 at 4 GHz on the model (stretch) | at least -10 dBm | -9.18 dBm | ss_hot |
-| NF on transistors (stretch) | at most 3.5 dB | 4.37 dB, missed | ss_hot |
-| Trim logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
-| Trim logic in the stock flow: violations, setup and hold slack | 0, at least 0 ns | 0, 77.8 ns, 0.25 ns | slow and fast |
+| S21, 3.1 to 4.85 GHz | at least 11 dB | 11.25 dB (11.09 dB over 20 mismatch samples) | ss_hot |
+| NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.28 dB | ss_hot |
+| S11, 3.1 to 4.85 GHz | at most -8 dB | -8.65 dB | ss_hot |
+| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 21.5 / 0.64 | ss_hot |
+| S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 13.13 dB (code 2) | tt |
+| Burst gain after power-up and trim | at least 11 dB | 13.06 dB | tt |
+| Supply power after trim | at most 14 mW at tt | 12.30 mW | tt |
+| Trim DAC law on the extracted bias_dac | within 5 % | 2.79 % | tt |
 
-The Datasheet in doc/ gives the figures at each corner, the trim sequence and the tester's trim check. The Design Review Table beside it lists the review's findings and what covers each, and the Design Notes the failures met, the attempts at missed limits and the crossings run outside CI.
+The crossings of the ranges (make crossings) all meet the rows on the extracted core. The open items, printed by CI from signoff/pending, are the missed NF stretch, the S21 floor margin at ss_hot (0.25 dB of the 0.5 dB that the design aims for) and the drawn core's own gain row, which waits for a drawn replica and comparator. The Design Notes give the failures met, the attempts at the margin and the crossings.
 
 ![S21, S11 and NF at each corner](doc/plots/rf_curves.png)
+
+![lna_core layout](doc/plots/lna_core_layout.png)
 
 ## Tools
 
@@ -67,6 +63,7 @@ The tests, which CI runs through `.ci/run`: every configuration in signoff/ thro
 | rtl/ | trim_sar and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model lna_model and its bench |
 | benches/ | the ngspice benches and the measurement code, benches/logic the logic's checks and flow |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | KLayout scripts of the drawn cells |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes and plots |
 | tests/ | tests of the project's own measurements, planted faults |
