@@ -25,7 +25,7 @@ $(BUILD)/logic/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv benches
 # The drawn cells come from their scripts on every build, and the GDS is never
 # committed.
 
-DRAWN := lna_core bias_dac
+DRAWN := lna_core bias_dac gm_replica gm_comparator
 
 layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
 
@@ -50,8 +50,21 @@ CROSSINGS := ss_cold_bcs ss_hot_bcs ff_hot_low ff_cold_wcs tt_iref_low tt_iref_h
 
 crossings: all
 	@for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml lna --corner $$corner | grep "^lna $$corner" || exit 1; \
+	    signoff sim benches/crossings.toml lna --corner $$corner --out $(BUILD)/crossings/$$corner \
+	        | grep "^lna $$corner" || exit 1; \
 	done
+
+# ============================================================================
+# Model parameters
+# ============================================================================
+# RUN may list several run folders, as long as each corner is in exactly one.
+
+RUN ?= $(BUILD)/signoff/uwb_lna
+
+.PHONY: model-parameters
+
+model-parameters:
+	python3 model/characterise.py $(RUN)
 
 # ============================================================================
 # Sign-off and tests
@@ -74,7 +87,7 @@ pytest:
 	python3 -m pytest -q tests
 
 plots:
-	python3 doc/plots/make_plots.py
+	python3 doc/plots/make_plots.py $(BUILD)/signoff/uwb_lna $(BUILD)/crossings "sign-off run of $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf $(BUILD)

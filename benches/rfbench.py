@@ -19,6 +19,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import characterise  # noqa: E402
 import rfmeas  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
@@ -262,89 +264,58 @@ def function(env):
 # ============================================================================
 # Model bench
 # ============================================================================
-# Codes 0, 8 and 15 give the gain and noise laws, a power sweep at the settled
-# code gives the cubic term, and the SystemVerilog model then predicts S21 at
-# the settled code, which the transistors give directly.
+# Codes 0, 8 and 15 give the gain and noise laws. At the settled code a low
+# power sweep gives the cubic term and a high one the 1 dB compression point.
+# The SystemVerilog model then predicts S21 at the settled code, which the
+# transistors give directly.
 
-SWEEP_VOLTS = (0.01, 0.02, 0.03, 0.04)     # incident amplitude, -30 to -18 dBm
-FIT_CODES = (0, 8, 15)
-PARAMETERS = ("gain_15_db", "gain_slope", "gain_bend", "nf_15_db", "noise_slope", "noise_bend", "cubic")
-SWEEP_NS = 3.0
+# Every transient runs on the same fixed 2 ps grid, so the integration's own
+# gain error is common to all points and drops out of the ratios. The cubic
+# sweep is read from 2 ns on, because the bias shift that the tone rectifies
+# settles slowly and would otherwise add to a3.
 
-
-def fit_laws(gains_db, noise_db):
-    """Quadratic laws of gain and NF in x = log10((9 + code)/24) from codes 0, 8 and 15.
-
-    gains_db and noise_db map those three codes to S21 and NF at 4 GHz.
-    """
-    if sorted(gains_db) != list(FIT_CODES) or sorted(noise_db) != list(FIT_CODES):
-        raise MeasureError(f"the laws need codes {FIT_CODES}")
-    x = np.array([math.log10((9 + code) / 24) for code in FIT_CODES[:2]])
-    matrix = np.column_stack([x, x ** 2])
-
-    def solve(values, scale):
-        ends = np.array([values[code] - values[15] for code in FIT_CODES[:2]]) / scale
-        return np.linalg.solve(matrix, ends)
-
-    gain_slope, gain_bend = solve(gains_db, 20)
-    noise_slope, noise_bend = solve(noise_db, 10)
-    return {"gain_15_db": gains_db[15], "gain_slope": float(gain_slope), "gain_bend": float(gain_bend),
-            "nf_15_db": noise_db[15], "noise_slope": float(noise_slope), "noise_bend": float(noise_bend)}
+CUBIC_DBM             = (-42, -39, -36, -33, -30)
+COMPRESSION_DBM       = (-24, -21, -18, -15, -12, -9, -6)
+CUBIC_WINDOW_NS       = (2.0, 4.0)
+COMPRESSION_WINDOW_NS = (1.5, 3.0)
+STEP_PS               = 2
+CUBIC_DRIFT_LIMIT_PCT = 10
 
 
-def fit_cubic(amplitudes, outputs):
-    """a1 and a3 of vout = a1 vin + a3 vin^3 from fundamental amplitudes.
-
-    The fundamental of a cubic is a1 A + (3/4) a3 A^3, so outputs / A is a
-    straight line in A^2.
-    """
-    amplitudes, outputs = np.asarray(amplitudes, float), np.asarray(outputs, float)
-    if amplitudes.size < 3 or amplitudes.size != outputs.size or np.any(amplitudes <= 0):
-        raise MeasureError("the power sweep needs three or more positive amplitudes, one output each")
-    slope, a1 = np.polyfit(amplitudes ** 2, outputs / amplitudes, 1)
-    return float(a1), float(4 * slope / 3)
+def sweep_cards(prefix, powers_dbm, window_ns):
+    cards = []
+    for index, power in enumerate(powers_dbm):
+        cards += [f"alterparam tone = {characterise.incident_volts(power):.9g}", "reset",
+                  f"tran {STEP_PS}p {window_ns[1]}n 0 {STEP_PS}p",
+                  f"wrdata {prefix}_{index}.txt v(rf_out)"]
+    return cards
 
 
-def run_model(folder, parameters, code):
-    """Figures of the SystemVerilog model at one code, from Icarus."""
-    table = Path(folder, "model_params.txt")
-    table.write_text(" ".join(f"{parameters[name]:.9g}" for name in PARAMETERS) + "\n")
-    image = Path(folder, "lna_model.vvp")
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "model" / "lna_model.sv"),
-                            str(ROOT / "model" / "lna_model_tb.sv")], capture_output=True, text=True)
-    if built.returncode != 0:
-        raise MeasureError(f"the model did not compile: {built.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(image), f"+params={table}", f"+code={code}"],
-                          capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        if line.startswith("Error"):
-            raise MeasureError(f"the model bench said: {line}")
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    wanted = {"model_s21_db", "model_nf_db", "model_path_gain_db", "iip3_dbm"}
-    if done.returncode != 0 or not wanted <= figures.keys() or not all(map(math.isfinite, figures.values())):
-        raise MeasureError(f"the model bench printed {sorted(figures)} with exit code {done.returncode}")
-    return figures
+def sweep_gains(folder, prefix, powers_dbm, window_ns):
+    """Fundamental amplitude at rf_out over the incident amplitude, point by point."""
+    amplitudes, outputs = [], []
+    for index, power in enumerate(powers_dbm):
+        time, wave = rfmeas.read_table(Path(folder, f"{prefix}_{index}.txt"), ["v(rf_out)"])
+        amplitudes.append(characterise.incident_volts(power))
+        outputs.append(rfmeas.tone_amplitude(time, wave["v(rf_out)"], TONE_HZ, window_ns[0] * 1e-9, window_ns[1] * 1e-9))
+    return np.array(amplitudes), np.array(outputs)
 
 
 def model(env):
     folder, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
-    lines = deck_head("model bench: laws at codes 0, 8 and 15, power sweep", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    lines = deck_head("model bench: laws at codes 0, 8 and 15, power sweeps", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     lines += [".param tone=0",
-              "Vport1 rf_in  0 dc 0 ac 1 sin(0 {2 * tone} 4g 0) portnum 1 z0 50",
+              f"Vport1 rf_in  0 dc 0 ac 1 sin(0 {{2 * tone}} {TONE_HZ:g} 0) portnum 1 z0 50",
               "Vport2 rf_out 0 dc 0 portnum 2 z0 50"]
     lines += macro_cards()
     cards = search_cards() + ["sp lin 3 3.99g 4.01g", "wrdata model_sp_held.txt S_2_1"]
-    for code in FIT_CODES:
+    for code in characterise.FIT_CODES:
         cards += [f"alterparam code_hold = {code}", "reset", "sp lin 3 3.99g 4.01g", f"wrdata model_sp_{code}.txt S_2_1",
                   "noise v(rf_out) Vport1 lin 3 3.99g 4.01g", "setplot previous",
                   f"wrdata model_noise_{code}.txt inoise_spectrum"]
     cards += ["alterparam code_hold = $settled"]
-    for index, volts in enumerate(SWEEP_VOLTS):
-        cards += [f"alterparam tone = {volts}", "reset", f"tran 2p {SWEEP_NS}n 0 2p",
-                  f"wrdata model_tran_{index}.txt v(rf_out)"]
+    cards += sweep_cards("model_cubic", CUBIC_DBM, CUBIC_WINDOW_NS)
+    cards += sweep_cards("model_compression", COMPRESSION_DBM, COMPRESSION_WINDOW_NS)
     lines += control(cards)
     build_logic(folder)
     log = run_ngspice(folder, "model", lines, minutes=15)
@@ -358,23 +329,37 @@ def model(env):
         frequency, noise = rfmeas.read_table(Path(folder, name), ["inoise_spectrum"])
         return rfmeas.value_at(frequency, rfmeas.noise_figure_db(noise["inoise_spectrum"]), 4e9)
 
-    parameters = fit_laws({code: s21_db(f"model_sp_{code}.txt") for code in FIT_CODES},
-                          {code: nf_db(f"model_noise_{code}.txt") for code in FIT_CODES})
-    outputs = []
-    for index in range(len(SWEEP_VOLTS)):
-        time, wave = rfmeas.read_table(Path(folder, f"model_tran_{index}.txt"), ["v(rf_out)"])
-        outputs.append(rfmeas.tone_amplitude(time, wave["v(rf_out)"], 4e9, SWEEP_NS * 1e-9 / 2, SWEEP_NS * 1e-9))
-    a1, a3 = fit_cubic(SWEEP_VOLTS, outputs)
+    # Laws and cubic term
+    codes = characterise.FIT_CODES
+    parameters = characterise.fit_laws({code: s21_db(f"model_sp_{code}.txt") for code in codes},
+                                       {code: nf_db(f"model_noise_{code}.txt") for code in codes})
+    amplitudes, outputs = sweep_gains(folder, "model_cubic", CUBIC_DBM, CUBIC_WINDOW_NS)
+    a1, a3 = characterise.fit_cubic(amplitudes, outputs)
+    drift = characterise.cubic_drift_pct(amplitudes, outputs)
+    if abs(drift) > CUBIC_DRIFT_LIMIT_PCT:
+        raise MeasureError(f"a3/a1 moves {drift:.3g}% without the sweep's top point, so the cubic law does not hold there")
     parameters["cubic"] = a3 / a1
-    figures = run_model(folder, parameters, code)
+
+    # Compression, against the small-signal gain of the same grid
+    amplitudes, outputs = sweep_gains(folder, "model_compression", COMPRESSION_DBM, COMPRESSION_WINDOW_NS)
+    p1db = characterise.p1db_dbm(COMPRESSION_DBM, rfmeas.db20(outputs / amplitudes), rfmeas.db20(a1))
+
+    # Model from its own parameter file
+    table = Path(folder, "model_parameters.txt")
+    characterise.write_parameters(table, parameters, [f"Fitted by the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}."])
+    figures = characterise.run_model(folder, table, code)
     transistor = s21_db("model_sp_held.txt")
+
     print(f"code = {code}")
-    for name in PARAMETERS:
-        print(f"{name} = {parameters[name]:.6g}")
-    print(f"tran_s21_db = {20 * math.log10(a1):.6g}")
+    for name in characterise.PARAMETERS:
+        print(f"{name} = {parameters[name]:.9g}")
+    print(f"cubic_drift_pct = {drift:.4g}")
+    print(f"tran_s21_db = {rfmeas.db20(a1):.6g}")
     print(f"s21_transistor_db = {transistor:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"p1db_dbm = {p1db:.6g}")
+    print(f"iip3_minus_p1db_db = {figures['iip3_dbm'] - p1db:.6g}")
     print(f"s21_error_db = {abs(figures['model_s21_db'] - transistor):.6g}")
 
 
@@ -410,6 +395,7 @@ REPLICA_DEVICES = {
     "replica_a": (f"{REPLICA}.drain_a", f"{REPLICA}.source_a", f"@n.{REPLICA}.xmra1.nsg13_lv_nmos[vdss]"),
     "replica_b": (f"{REPLICA}.drain_b", f"{REPLICA}.source_b", f"@n.{REPLICA}.xmrb1.nsg13_lv_nmos[vdss]"),
 }
+REPLICA_GATES = {"replica_a": "irefn", "replica_b": "irefp"}
 
 
 def core_figure_names():
@@ -440,16 +426,33 @@ def margin_cards(netlist):
 
 def print_core_margins(log):
     """The figures that margin_cards printed; each must be there exactly once."""
-    for name in core_figure_names():
-        found = [line.strip() for line in log.splitlines() if line.startswith(f"{name} =")]
-        if len(found) != 1:
-            raise MeasureError(f"the op at the held code printed {len(found)} lines of {name}")
-        print(found[0])
+    for name, value in rfmeas.printed_values(log, core_figure_names()).items():
+        print(f"{name} = {value:.6g}")
+
+
+def replica_devices():
+    """REPLICA_DEVICES with each Vdsat probe on a finger found by its nets in the netlist that runs.
+
+    A drawn gm_replica comes back from extraction under new device names, so
+    its fingers are found as the core's are. Outside signoff, with no
+    netlist named, the schematic's names stand.
+    """
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        return REPLICA_DEVICES
+    netlist = Path(path).read_text(errors="replace")
+    devices = {}
+    for name, (drain, source, _) in REPLICA_DEVICES.items():
+        nets = (drain.rsplit(".", 1)[1], REPLICA_GATES[name], source.rsplit(".", 1)[1])
+        finger = rfmeas.devices_by_terminals(netlist, "gm_replica", "sg13_lv_nmos", *nets)[0]
+        devices[name] = (drain, source, f"@n.{REPLICA}.{finger.lower()}.nsg13_lv_nmos[vdss]")
+    return devices
 
 
 def replica_saves():
-    nets = [f"v({net})" for drain, source, _ in REPLICA_DEVICES.values() for net in (drain, source)]
-    return nets + [saturation for _, _, saturation in REPLICA_DEVICES.values()]
+    devices = replica_devices()
+    nets = [f"v({net})" for drain, source, _ in devices.values() for net in (drain, source)]
+    return nets + [saturation for _, _, saturation in devices.values()]
 
 
 def replica_margins(time, columns, strobe):
@@ -459,7 +462,7 @@ def replica_margins(time, columns, strobe):
     if strobe.max() <= 0 or falls.size == 0:
         raise MeasureError("the search never strobed the comparator")
     when = time[falls[-1]] - 0.5e-9
-    for name, (drain, source, saturation) in REPLICA_DEVICES.items():
+    for name, (drain, source, saturation) in replica_devices().items():
         margin = np.interp(when, time, columns[f"v({drain})"] - columns[f"v({source})"] - columns[saturation])
         print(f"vds_margin_{name}_mv = {1000 * margin:.6g}")
 

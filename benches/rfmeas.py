@@ -334,6 +334,58 @@ def dac(folder):
 
 
 # ============================================================================
+# Replica and comparator blocks
+# ============================================================================
+# I(MRb) - I(MRa) that benches/replica_gm.sp gives on the gm_replica
+# schematic at each corner (signoff sim --schematic). The drawn pair is held
+# to these, since the deck's bias is fixed and only the block changes.
+
+REPLICA_SCHEMATIC_UA = {
+    "tt":      1023.73,
+    "ss_hot":  1133.68,
+    "ff_cold":  864.43,
+}
+
+
+def replica_error(difference, corner):
+    """Error in % of a replica current difference against the schematic's at corner."""
+    if corner not in REPLICA_SCHEMATIC_UA:
+        raise MeasureError(f"no schematic difference for corner {corner!r}")
+    return 100 * (difference / REPLICA_SCHEMATIC_UA[corner] - 1)
+
+
+def replica(folder):
+    """replica_diff_error_pct from the deck's log, at the corner that signoff names."""
+    log = Path(folder, "run.log")
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    values = printed_values(log.read_text(errors="replace"), ["replica_a_ua", "replica_b_ua", "replica_diff_ua"])
+    difference = values["replica_b_ua"] - values["replica_a_ua"]
+    if not math.isclose(difference, values["replica_diff_ua"], rel_tol=1e-6, abs_tol=1e-6):
+        raise MeasureError("replica_diff_ua is not replica_b_ua - replica_a_ua")
+    print(f"replica_diff_error_pct = {replica_error(difference, os.environ.get('SIGNOFF_CORNER', '')):.6g}")
+
+
+def trip_decisions(above, below, vdd):
+    """Right decisions of two: cmp high above the threshold and low below it.
+
+    A level between 20% and 80% of vdd is no decision and counts as wrong.
+    """
+    if vdd <= 0:
+        raise MeasureError("the supply must be positive")
+    return int(above > 0.8 * vdd) + int(below < 0.2 * vdd)
+
+
+def trip(folder):
+    """trip_correct, the count of right decisions, from the deck's log."""
+    log = Path(folder, "run.log")
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    values = printed_values(log.read_text(errors="replace"), ["cmp_above_v", "cmp_below_v", "trip_vdd_v"])
+    print(f"trip_correct = {trip_decisions(values['cmp_above_v'], values['cmp_below_v'], values['trip_vdd_v'])}")
+
+
+# ============================================================================
 # Deck benches
 # ============================================================================
 
@@ -381,7 +433,8 @@ def run_actions(argv, actions, call):
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    return run_actions(argv, {"stability": stability, "loop": loop, "dac": dac}, lambda action: action(folder))
+    actions = {"stability": stability, "loop": loop, "dac": dac, "replica": replica, "trip": trip}
+    return run_actions(argv, actions, lambda action: action(folder))
 
 
 if __name__ == "__main__":

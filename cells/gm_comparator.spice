@@ -35,7 +35,7 @@ xsumoff   sum       search_n  vss       vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 * While idle, a x iref is dumped into vdd rather than cut, so that its copy
 * in bias_dac stays in saturation and does not kick the DAC's mirror line
 * when search rises. The follower holds icmp near its active level. This
-* costs a x iref (45 uA) of idle current.
+* costs a x iref (52 uA) of idle current.
 xicmpdump vdd       search_n  icmp      vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 * ----------------------------------------------------------------------------

@@ -23,9 +23,27 @@ xcasoff   cas_gate  search_n  vss       vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * The iref copy enters at irefp and leaves at irefn, so no net current
 * reaches vg. dv = iref x Rref = 50 uA x 2 x 1.2 kOhm, 120 mV at tt.
+* Each half is drawn as eight straight stripes in series, and every stripe
+* adds its two heads (4.5 Ohm each at w = 1 um). The stripes are therefore
+* 20.365 um, which keeps each half at the 1.2 kOhm of one 172 um stripe.
 
-xrrefb    irefp     vg        vss            rsil w=1u l=172u b=0
-xrrefa    vg        irefn     vss            rsil w=1u l=172u b=0
+xrrefb1   irefp     rrefb1    vss            rsil w=1u l=20.365u b=0
+xrrefb2   rrefb1    rrefb2    vss            rsil w=1u l=20.365u b=0
+xrrefb3   rrefb2    rrefb3    vss            rsil w=1u l=20.365u b=0
+xrrefb4   rrefb3    rrefb4    vss            rsil w=1u l=20.365u b=0
+xrrefb5   rrefb4    rrefb5    vss            rsil w=1u l=20.365u b=0
+xrrefb6   rrefb5    rrefb6    vss            rsil w=1u l=20.365u b=0
+xrrefb7   rrefb6    rrefb7    vss            rsil w=1u l=20.365u b=0
+xrrefb8   rrefb7    vg        vss            rsil w=1u l=20.365u b=0
+
+xrrefa1   vg        rrefa1    vss            rsil w=1u l=20.365u b=0
+xrrefa2   rrefa1    rrefa2    vss            rsil w=1u l=20.365u b=0
+xrrefa3   rrefa2    rrefa3    vss            rsil w=1u l=20.365u b=0
+xrrefa4   rrefa3    rrefa4    vss            rsil w=1u l=20.365u b=0
+xrrefa5   rrefa4    rrefa5    vss            rsil w=1u l=20.365u b=0
+xrrefa6   rrefa5    rrefa6    vss            rsil w=1u l=20.365u b=0
+xrrefa7   rrefa6    rrefa7    vss            rsil w=1u l=20.365u b=0
+xrrefa8   rrefa7    irefn     vss            rsil w=1u l=20.365u b=0
 
 * ----------------------------------------------------------------------------
 * Replica pair

@@ -47,8 +47,9 @@ The findings are listed below with their severity.
      - serious
      - The planned fix was a bleeder. The load that was built instead (R19)
        carries M2's current through Lsh and 10.3 ohm, so the drop is under
-       0.1 V and no bleeder is needed. M1 keeps 181 mV and M2 480 mV above
-       Vdsat at ss_hot (lna bench).
+       0.1 V and no bleeder is needed. On the extracted core M1 keeps 162 mV
+       and M2 470 mV above Vdsat at ss_hot, code 0 (lna bench, signoff sim
+       at ss_hot, no mismatch).
      - Rows s21_band and function at ss_hot; the Vds margins of M1 and M2
        that the lna bench prints.
    * - R2
@@ -99,18 +100,23 @@ The findings are listed below with their severity.
      - The DAC rails where slow MOS meets bcs rsil at -40 C, and at iref
        -10%.
      - serious
-     - Moderate inversion for M1 and the replica, typical code 6, the
-       crossings run outside CI before the corners close. The case held:
-       slow MOS with bcs passives at -40 C rails at code 15, and ss_hot with
-       iref 10% high rails at code 0.
-     - Crossing runs of the lna bench, recorded in the design notes; the
-       failing crossings stand in signoff/pending.
+     - Moderate inversion for M1 and the replica, and the crossings run
+       outside CI before the corners close. The case held for the first
+       circuit (slow MOS with bcs passives at -40 C railed at code 15). After
+       the headroom repair (R23) that crossing settles at code 10 on the
+       extracted core, and ss_hot with iref 10% high rests on code 0 with
+       every row met.
+     - The eight crossing runs of make crossings on the extracted core,
+       recorded in the design notes. None fails a row.
    * - R9
      - The layout would never be judged in a configuration of kind models.
      - serious
      - Drawn cells get their layout key and a configuration of kind analog
        with DRC, LVS and extraction.
-     - Pending: lna_core and bias_dac are not drawn yet.
+     - The configurations of kind analog of lna_core and bias_dac (drc,
+       lvs, pex and one row each), and their layout keys in the macro's
+       configuration, so that every binding row runs on their extracted
+       netlists.
    * - R10
      - Rollett K cannot show the stability of the internal feedback loop.
      - moderate

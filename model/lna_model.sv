@@ -17,32 +17,85 @@
 // voltage) and vout the voltage across the 50 ohm load, so a1 in dB is S21.
 // cubic is a3/a1 in 1/V^2, taken from a transistor power sweep at the
 // settled code.
+//
+// PARAMETERS names a file of 'name value' lines, one for each of the seven
+// names below, with '#' starting a comment line.
 
-module lna_model (
+module lna_model #(
+    parameter PARAMETERS = ""
+) (
     input  logic [3:0] code,
     input  real        vin,
-
-    // fitted at one corner
-    input  real        gain_15_db,
-    input  real        gain_slope,
-    input  real        gain_bend,
-    input  real        nf_15_db,
-    input  real        noise_slope,
-    input  real        noise_bend,
-    input  real        cubic,
-
     output real        vout,
     output real        gain_db,
     output real        nf_db,
     output real        iip3_dbm
 );
 
-    real x;
+    // ------------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------------
+
+    localparam int COUNT = 7;
+
+    string names [COUNT] = '{"gain_15_db", "gain_slope", "gain_bend", "nf_15_db",
+                             "noise_slope", "noise_bend", "cubic"};
+    real   values [COUNT];
+    bit    seen [COUNT];
+
+    real gain_15_db, gain_slope, gain_bend, nf_15_db, noise_slope, noise_bend, cubic;
+
+    int    file, fields, found, number;
+    string line, name, word, extra;
+    real   value;
+
+    initial begin
+        file = $fopen(PARAMETERS, "r");
+        if (file == 0)
+            $fatal(1, "lna_model: cannot open parameter file '%s'", PARAMETERS);
+
+        number = 0;
+        while ($fgets(line, file) != 0) begin
+            number++;
+            if (line.len() > 0 && line[0] == "#")
+                continue;
+
+            // Exactly a name and a finite number, nothing after them
+            fields = $sscanf(line, "%s %s %s", name, word, extra);
+            if (fields != 2 || $sscanf(word, "%f%s", value, extra) != 1 || value != value || value - value != 0.0)
+                $fatal(1, "lna_model: %s line %0d is not 'name value': %s", PARAMETERS, number, line);
+
+            found = -1;
+            for (int index = 0; index < COUNT; index++)
+                if (names[index] == name)
+                    found = index;
+            if (found < 0)
+                $fatal(1, "lna_model: %s line %0d has unknown name %s", PARAMETERS, number, name);
+            if (seen[found])
+                $fatal(1, "lna_model: %s line %0d repeats %s", PARAMETERS, number, name);
+            seen[found]   = 1;
+            values[found] = value;
+        end
+        $fclose(file);
+
+        for (int index = 0; index < COUNT; index++)
+            if (!seen[index])
+                $fatal(1, "lna_model: %s has no %s", PARAMETERS, names[index]);
+
+        gain_15_db  = values[0];
+        gain_slope  = values[1];
+        gain_bend   = values[2];
+        nf_15_db    = values[3];
+        noise_slope = values[4];
+        noise_bend  = values[5];
+        cubic       = values[6];
+    end
 
     // ------------------------------------------------------------------------
     // Figures against code
     // ------------------------------------------------------------------------
 
+    real x;
     real a1;
     real a3;
 

@@ -1,34 +1,24 @@
 // ----------------------------------------------------------------------------
-// lna_model_tb.sv   Model figures at one code from fitted parameters
+// lna_model_tb.sv   Model figures at one code from a parameter file
 // ----------------------------------------------------------------------------
 
 `timescale 1ps / 1fs
 
-module lna_model_tb;
-
-    // ------------------------------------------------------------------------
-    // Parameters from the corner's block simulations
-    // ------------------------------------------------------------------------
+module lna_model_tb #(
+    parameter PARAMETERS = ""
+);
 
     logic [3:0] code;
     real        vin;
-    real        gain_15_db, gain_slope, gain_bend, nf_15_db, noise_slope, noise_bend, cubic;
     real        vout, gain_db, nf_db, iip3_dbm;
 
-    lna_model dut (
-        .code        (code),
-        .vin         (vin),
-        .gain_15_db  (gain_15_db),
-        .gain_slope  (gain_slope),
-        .gain_bend   (gain_bend),
-        .nf_15_db    (nf_15_db),
-        .noise_slope (noise_slope),
-        .noise_bend  (noise_bend),
-        .cubic       (cubic),
-        .vout        (vout),
-        .gain_db     (gain_db),
-        .nf_db       (nf_db),
-        .iip3_dbm    (iip3_dbm)
+    lna_model #(.PARAMETERS(PARAMETERS)) dut (
+        .code     (code),
+        .vin      (vin),
+        .vout     (vout),
+        .gain_db  (gain_db),
+        .nf_db    (nf_db),
+        .iip3_dbm (iip3_dbm)
     );
 
     // ------------------------------------------------------------------------
@@ -42,28 +32,14 @@ module lna_model_tb;
     localparam int  SAMPLES   = 64 * 16;
     localparam real PI        = 3.14159265358979;
 
-    string file_name;
-    int    file, fields, code_value;
+    int    code_value;
     real   in_phase, quadrature, phase, path_gain_db;
 
     initial begin
-        if (!$value$plusargs("params=%s", file_name) || !$value$plusargs("code=%d", code_value)) begin
-            $display("Error: +params=FILE and +code=N are needed");
-            $finish;
-        end
-        file = $fopen(file_name, "r");
-        if (file == 0) begin
-            $display("Error: cannot open %s", file_name);
-            $finish;
-        end
-        fields = $fscanf(file, "%f %f %f %f %f %f %f", gain_15_db, gain_slope, gain_bend,
-                         nf_15_db, noise_slope, noise_bend, cubic);
-        $fclose(file);
-        if (fields != 7 || code_value < 0 || code_value > 15) begin
-            $display("Error: %s holds %0d of 7 parameters, code %0d", file_name, fields, code_value);
-            $finish;
-        end
+        if (!$value$plusargs("code=%d", code_value) || code_value < 0 || code_value > 15)
+            $fatal(1, "lna_model_tb: +code=N with N from 0 to 15 is needed");
         code = code_value[3:0];
+        vin  = 0.0;
 
         in_phase   = 0.0;
         quadrature = 0.0;

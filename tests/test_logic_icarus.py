@@ -2,6 +2,8 @@
 # test_logic_icarus.py   Figures of the trim_sar Icarus benches
 # ----------------------------------------------------------------------------
 
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -13,6 +15,7 @@ import sar_icarus  # noqa: E402
 from sar_icarus import RunError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic"
+PARAMETERS = CASES / "parameters"
 
 
 # ============================================================================
@@ -58,3 +61,40 @@ def test_missing_simulator_fails(monkeypatch):
     monkeypatch.setattr(sar_icarus.shutil, "which", lambda tool: None)
     with pytest.raises(RunError):
         sar_icarus.run("reset")
+
+
+# ============================================================================
+# Bench around the model
+# ============================================================================
+# The case files hold a 0.5 dB/dB law, so the codes at the 13 dB target follow
+# by hand: 14.6 + 10 log10(16/24) = 12.84 dB at code 7, 13.10 dB at code 8.
+
+def settled_codes(output):
+    return {corner: int(code) for corner, code in
+            re.findall(r"^sar_bench: (\w+) settles at code (\d+)", output, re.MULTILINE)}
+
+
+def test_bench_known_codes():
+    found, count, output = sar_icarus.run("bench", parameters=PARAMETERS)
+    assert (found, count) == ("failures", 0)
+    assert settled_codes(output) == {"tt": 7, "ss_cold": 10, "ss_hot": 15, "ff_cold": 0}
+
+
+def test_bench_missing_parameter_file_fails(tmp_path):
+    for corner in ("tt", "ss_cold", "ss_hot"):
+        shutil.copy(PARAMETERS / f"{corner}.txt", tmp_path)
+    with pytest.raises(RunError):
+        sar_icarus.run("bench", parameters=tmp_path)
+
+
+def test_bench_falling_gain_counts_failures(tmp_path):
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold"):
+        text = (PARAMETERS / f"{corner}.txt").read_text()
+        (tmp_path / f"{corner}.txt").write_text(text.replace("gain_slope   0.5", "gain_slope   -0.5"))
+    _, count, _ = sar_icarus.run("bench", parameters=tmp_path)
+    assert count > 0
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(RunError):
+        sar_icarus.run("bench", parameters=PARAMETERS, model=tmp_path / "lna_model.sv")

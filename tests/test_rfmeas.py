@@ -225,69 +225,6 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 
 # ============================================================================
-# Model fits and the model bench
-# ============================================================================
-
-def law(code, top, slope, bend, scale):
-    x = math.log10((9 + code) / 24)
-    return top + scale * (slope * x + bend * x * x)
-
-
-def test_fit_laws_known_slopes_bends_and_signs():
-    gains = {code: law(code, 13.0, 0.8, -0.6, 20) for code in (0, 8, 15)}
-    noise = {code: law(code, 3.0, -0.5, 0.3, 10) for code in (0, 8, 15)}
-    laws = rfbench.fit_laws(gains, noise)
-    assert laws["gain_15_db"] == 13.0 and laws["nf_15_db"] == 3.0
-    assert laws["gain_slope"] == pytest.approx(0.8, rel=1e-9)
-    assert laws["gain_bend"] == pytest.approx(-0.6, rel=1e-9)
-    assert laws["noise_slope"] == pytest.approx(-0.5, rel=1e-9)
-    assert laws["noise_bend"] == pytest.approx(0.3, rel=1e-9)
-
-
-def test_fit_laws_needs_its_three_codes():
-    with pytest.raises(MeasureError):
-        rfbench.fit_laws({0: 10.0, 15: 13.0}, {0: 4.0, 15: 3.0})
-
-
-def test_fit_cubic_recovers_a_compressing_amplifier():
-    amplitudes = np.array([0.01, 0.02, 0.03, 0.04])
-    a1, a3 = 4.0, -30.0
-    outputs = a1 * amplitudes + 0.75 * a3 * amplitudes ** 3
-    assert rfbench.fit_cubic(amplitudes, outputs) == pytest.approx((4.0, -30.0), rel=1e-6)
-    assert rfbench.fit_cubic(amplitudes, a1 * amplitudes - 0.75 * a3 * amplitudes ** 3)[1] == pytest.approx(30.0, rel=1e-6)
-
-
-def test_fit_cubic_refuses_a_short_sweep():
-    with pytest.raises(MeasureError):
-        rfbench.fit_cubic([0.01, 0.02], [0.04, 0.08])
-
-
-def test_model_gives_its_law_and_intercept(tmp_path):
-    # a3/a1 = -2/V^2 is +8.24 dBm; the law is checked at code 6, away from the fitted codes.
-    laws = {"gain_15_db": 13.5, "gain_slope": 0.8, "gain_bend": -0.6, "nf_15_db": 3.2, "noise_slope": -0.5,
-            "noise_bend": 0.3, "cubic": -2.0}
-    figures = rfbench.run_model(tmp_path, laws, 6)
-    assert figures["model_s21_db"] == pytest.approx(law(6, 13.5, 0.8, -0.6, 20), abs=1e-4)
-    assert figures["model_path_gain_db"] == pytest.approx(figures["model_s21_db"], abs=1e-3)
-    assert figures["model_nf_db"] == pytest.approx(law(6, 3.2, -0.5, 0.3, 10), abs=1e-4)
-    assert figures["iip3_dbm"] == pytest.approx(10 * math.log10(4 / 3 * 0.5 / 100 / 1e-3), abs=1e-4)
-    higher = rfbench.run_model(tmp_path, laws, 15)
-    assert higher["model_s21_db"] == pytest.approx(13.5, abs=1e-6)
-
-
-def test_model_refuses_a_missing_parameter(tmp_path):
-    with pytest.raises(KeyError):
-        rfbench.run_model(tmp_path, {"gain_15_db": 13.5}, 6)
-
-
-def test_model_refuses_a_garbled_parameter(tmp_path):
-    laws = {"gain_15_db": 13.5, "gain_slope": 0.8, "gain_bend": 0.0, "nf_15_db": 3.2, "noise_slope": -0.5,
-            "noise_bend": 0.0, "cubic": float("nan")}
-    with pytest.raises(MeasureError):
-        rfbench.run_model(tmp_path, laws, 6)
-
-
-# ============================================================================
 # Settle bench checks
 # ============================================================================
 
@@ -320,16 +257,43 @@ def test_replica_margins_at_the_last_strobe(capsys):
         rfbench.replica_margins(time, columns, np.zeros_like(time))
 
 
+def test_replica_probes_follow_the_netlist_that_runs(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert rfbench.replica_devices() == rfbench.REPLICA_DEVICES
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt gm_replica vg vcas search irefp irefn ia ib vdd vss",
+        "X3 vss vss vss vss sg13_lv_nmos w=4u l=0.13u",
+        "X7 source_b irefp drain_b vss sg13_lv_nmos ad=1p w=4u l=0.13u",
+        "X9 drain_a irefn source_a vss sg13_lv_nmos ad=1p w=4u",
+        "+ l=0.13u",
+        "X12 drain_a irefn source_a vss sg13_lv_nmos ad=1p w=4u l=0.13u",
+        ".ends gm_replica", ""]))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    devices = rfbench.replica_devices()
+    assert devices["replica_a"][2] == "@n.xdut.xopen.xrep.x9.nsg13_lv_nmos[vdss]"
+    assert devices["replica_b"][2] == "@n.xdut.xopen.xrep.x7.nsg13_lv_nmos[vdss]"
+    assert devices["replica_a"][:2] == rfbench.REPLICA_DEVICES["replica_a"][:2]
+    assert "@n.xdut.xopen.xrep.x7.nsg13_lv_nmos[vdss]" in rfbench.replica_saves()
+    netlist.write_text(netlist.read_text().replace("irefp drain_b", "irefn drain_b"))
+    with pytest.raises(MeasureError):
+        rfbench.replica_devices()
+
+
 def test_core_margins_must_all_be_printed(capsys):
     lines = ["vds_margin_m1_mv = 1.7e+02", "vds_margin_m2_mv = 6.1e+02", "vds_margin_m3_mv = 4.5e+02",
              "vds_margin_msk_mv = 1.2e+02", "gm1_rpar = 8.6e+00"]
     rfbench.print_core_margins("\n".join(lines) + "\n")
-    assert capsys.readouterr().out.splitlines() == lines
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    assert [(name, float(value)) for name, value in printed] == [(line.split(" = ")[0], float(line.split(" = ")[1]))
+                                                                 for line in lines]
     for missing in range(len(lines)):
         with pytest.raises(MeasureError):
             rfbench.print_core_margins("\n".join(lines[:missing] + lines[missing + 1:]) + "\n")
     with pytest.raises(MeasureError):
         rfbench.print_core_margins("\n".join(lines + lines[-1:]) + "\n")
+    with pytest.raises(MeasureError):
+        rfbench.print_core_margins("\n".join(lines[:-1] + ["gm1_rpar = n/a"]) + "\n")
 
 
 # ============================================================================
@@ -376,6 +340,71 @@ def test_dac_refuses_a_garbled_or_repeated_line(tmp_path):
 def test_dac_refuses_a_missing_log(tmp_path):
     with pytest.raises(MeasureError):
         rfmeas.dac(tmp_path)
+
+
+# ============================================================================
+# Replica and comparator blocks
+# ============================================================================
+
+def replica_log(side_a, side_b, difference=None):
+    difference = side_b - side_a if difference is None else difference
+    return "\n".join(["Circuit: * replica bench", f"replica_a_ua = {side_a:.10e}", f"replica_b_ua = {side_b:.10e}",
+                      f"replica_diff_ua = {difference:.10e}", ""])
+
+
+def test_replica_error_known_answer_and_sign():
+    reference = rfmeas.REPLICA_SCHEMATIC_UA["tt"]
+    assert rfmeas.replica_error(1.02 * reference, "tt") == pytest.approx(2.0, abs=1e-9)
+    assert rfmeas.replica_error(0.5 * reference, "tt") == pytest.approx(-50.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        rfmeas.replica_error(reference, "nokit_corner")
+
+
+def test_replica_reads_its_corner_and_both_sides(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    reference = rfmeas.REPLICA_SCHEMATIC_UA["ss_hot"]
+    (tmp_path / "run.log").write_text(replica_log(200.0, 200.0 + 0.99 * reference))
+    rfmeas.replica(tmp_path)
+    assert capsys.readouterr().out == "replica_diff_error_pct = -1\n"
+    (tmp_path / "run.log").write_text(replica_log(200.0 + 0.99 * reference, 200.0, 0.99 * reference))
+    with pytest.raises(MeasureError):
+        rfmeas.replica(tmp_path)
+
+
+def test_replica_refuses_a_missing_or_garbled_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(MeasureError):
+        rfmeas.replica(tmp_path)
+    (tmp_path / "run.log").write_text(replica_log(200.0, 1200.0).replace("replica_b_ua = ", "replica_b_ua = x"))
+    with pytest.raises(MeasureError):
+        rfmeas.replica(tmp_path)
+    (tmp_path / "run.log").write_text(replica_log(200.0, 1200.0) + "replica_a_ua = 2.0e+02\n")
+    with pytest.raises(MeasureError):
+        rfmeas.replica(tmp_path)
+
+
+def test_trip_decisions_count_each_side():
+    assert rfmeas.trip_decisions(1.19, 0.01, 1.2) == 2
+    assert rfmeas.trip_decisions(0.01, 1.19, 1.2) == 0
+    assert rfmeas.trip_decisions(1.19, 1.19, 1.2) == 1
+    assert rfmeas.trip_decisions(0.01, 0.01, 1.2) == 1
+    assert rfmeas.trip_decisions(0.6, 0.6, 1.2) == 0
+    with pytest.raises(MeasureError):
+        rfmeas.trip_decisions(1.2, 0.0, 0.0)
+
+
+def test_trip_reads_the_log_and_refuses_a_missing_line(tmp_path, capsys):
+    lines = ["cmp_above_v = 1.3199e+00", "cmp_below_v = 2.0e-07", "trip_vdd_v = 1.32e+00"]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    rfmeas.trip(tmp_path)
+    assert capsys.readouterr().out == "trip_correct = 2\n"
+    for missing in range(len(lines)):
+        (tmp_path / "run.log").write_text("\n".join(lines[:missing] + lines[missing + 1:]) + "\n")
+        with pytest.raises(MeasureError):
+            rfmeas.trip(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasureError):
+        rfmeas.trip(tmp_path)
 
 
 # ============================================================================

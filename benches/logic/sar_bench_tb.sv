@@ -4,24 +4,31 @@
 
 `timescale 1ns / 1ps
 
-// The analog side is the real-number model lna_model with a typical gain
-// law: the comparator says gm is above target when the model's gain at the
-// code on the pins is above a target gain. The latch resolves on strobe.
+// The analog side is lna_model at each corner, read from its parameter file.
+// The bench comparator says gm is above target when the model's gain at the
+// code on the pins is above the target gain, and resolves on strobe.
 
 module sar_bench_tb;
 
     // ------------------------------------------------------------------------
-    // Model parameters
+    // Settings
     // ------------------------------------------------------------------------
 
-    parameter real GAIN_15_DB  = 14.5;      // typical law, 0.5 dB/dB of trim current
-    parameter real GAIN_SLOPE  = 0.5;
-    parameter real TARGET_FRACTION = 0.5;   // target position within a code step
-    parameter int  SEED = 7;
+    parameter string PARAMETER_FOLDER = "model/parameters";
+    parameter int    SEED             = 7;
 
-    localparam real PERIOD = 100.0;
+    localparam real PERIOD          = 100.0;
+    localparam real TARGET_DB       = 13.0;
+    localparam real TARGET_FRACTION = 0.5;    // sweep target within a code step
+    localparam real STOP_NS         = 2500.0; // clock pause, a whole number of periods
+    localparam int  CORNERS         = 4;
+
+    localparam int MODEL      = 0;
+    localparam int STUCK_LOW  = 1;
+    localparam int STUCK_HIGH = 2;
 
     logic       clk = 1'b0;
+    logic       clock_run = 1'b1;
     logic       rst_n = 1'b0;
     logic       cmp = 1'b0;
     logic [3:0] code;
@@ -29,11 +36,10 @@ module sar_bench_tb;
     logic       search;
     logic       done;
 
-    real    target_db;
-    real    gain_table [0:15];
-    real    model_gain_db, table_gain_db;
-    real    unused_vout, unused_nf, unused_iip3, unused_vout_2, unused_nf_2, unused_iip3_2;
-    logic [3:0] table_code = 4'd0;
+    int     corner = 0;
+    int     mode = MODEL;
+    real    target_db = TARGET_DB;
+    real    gain_table [0:CORNERS * 16 - 1];
     integer failures = 0;
     integer checks = 0;
     integer seed = SEED;
@@ -48,54 +54,118 @@ module sar_bench_tb;
         .done   (done)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    // The clock toggles on a fixed 50 ns grid while clock_run is high, so a
+    // pause never leaves a phase shorter than half a period.
+    initial forever begin
+        #(PERIOD / 2);
+        if (clock_run)
+            clk = ~clk;
+    end
 
     // ------------------------------------------------------------------------
-    // Model and comparator latch
+    // Models of the four corners
     // ------------------------------------------------------------------------
+    // The models read the code on the pins during a search and table_code
+    // while the bench builds its own table of gain against code.
 
-    // one model on the logic's code, one read code by code for the reference
-    lna_model analog (
-        .code (code), .vin (0.0),
-        .gain_15_db (GAIN_15_DB), .gain_slope (GAIN_SLOPE), .gain_bend (0.0),
-        .nf_15_db (3.0), .noise_slope (0.0), .noise_bend (0.0), .cubic (0.0),
-        .vout (unused_vout), .gain_db (model_gain_db), .nf_db (unused_nf), .iip3_dbm (unused_iip3)
+    logic       reading = 1'b1;
+    logic [3:0] table_code = 4'd15;
+    logic [3:0] model_code;
+    real        gain_tt, gain_ss_cold, gain_ss_hot, gain_ff_cold;
+    real        vout [0:3];
+    real        nf [0:3];
+    real        iip3 [0:3];
+
+    assign model_code = reading ? table_code : code;
+
+    lna_model #(.PARAMETERS({PARAMETER_FOLDER, "/tt.txt"})) model_tt (
+        .code (model_code), .vin (0.0), .vout (vout[0]),
+        .gain_db (gain_tt), .nf_db (nf[0]), .iip3_dbm (iip3[0])
     );
-    lna_model reference (
-        .code (table_code), .vin (0.0),
-        .gain_15_db (GAIN_15_DB), .gain_slope (GAIN_SLOPE), .gain_bend (0.0),
-        .nf_15_db (3.0), .noise_slope (0.0), .noise_bend (0.0), .cubic (0.0),
-        .vout (unused_vout_2), .gain_db (table_gain_db), .nf_db (unused_nf_2), .iip3_dbm (unused_iip3_2)
+    lna_model #(.PARAMETERS({PARAMETER_FOLDER, "/ss_cold.txt"})) model_ss_cold (
+        .code (model_code), .vin (0.0), .vout (vout[1]),
+        .gain_db (gain_ss_cold), .nf_db (nf[1]), .iip3_dbm (iip3[1])
+    );
+    lna_model #(.PARAMETERS({PARAMETER_FOLDER, "/ss_hot.txt"})) model_ss_hot (
+        .code (model_code), .vin (0.0), .vout (vout[2]),
+        .gain_db (gain_ss_hot), .nf_db (nf[2]), .iip3_dbm (iip3[2])
+    );
+    lna_model #(.PARAMETERS({PARAMETER_FOLDER, "/ff_cold.txt"})) model_ff_cold (
+        .code (model_code), .vin (0.0), .vout (vout[3]),
+        .gain_db (gain_ff_cold), .nf_db (nf[3]), .iip3_dbm (iip3[3])
     );
 
-    function automatic real gain_of(input integer value);
-        return gain_table[value];
+    function automatic string corner_name(input int index);
+        case (index)
+            0:       return "tt";
+            1:       return "ss_cold";
+            2:       return "ss_hot";
+            default: return "ff_cold";
+        endcase
     endfunction
 
+    function automatic real model_gain(input int index);
+        case (index)
+            0:       return gain_tt;
+            1:       return gain_ss_cold;
+            2:       return gain_ss_hot;
+            default: return gain_ff_cold;
+        endcase
+    endfunction
+
+    function automatic real gain_of(input integer value);
+        return gain_table[corner * 16 + value];
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Comparator latch
+    // ------------------------------------------------------------------------
     // The latch resolves a little after strobe rises and holds until the next
     // strobe. While search is low the comparator is unpowered, so cmp is
     // random there to catch any use of it outside a strobe.
-    always @(posedge strobe) cmp <= #5 (model_gain_db > target_db);
+
+    function automatic logic latch_decision();
+        case (mode)
+            STUCK_LOW:  return 1'b0;
+            STUCK_HIGH: return 1'b1;
+            default:    return model_gain(corner) > target_db;
+        endcase
+    endfunction
+
+    always @(posedge strobe) cmp <= #5 latch_decision();
     always @(negedge search) cmp <= #5 $urandom(seed) & 1;
 
     // ------------------------------------------------------------------------
-    // Checks
+    // Reference
     // ------------------------------------------------------------------------
 
-    task automatic expect_outputs(input string what, input logic [3:0] want_code,
-                                  input logic want_strobe, input logic want_search,
-                                  input logic want_done);
-        checks++;
-        if ({code, strobe, search, done} !== {want_code, want_strobe, want_search, want_done}) begin
-            failures++;
-            $display("sar_bench: FAIL %s at %0t ns: code %b strobe %b search %b done %b, expected %b %b %b %b",
-                     what, $time, code, strobe, search, done,
-                     want_code, want_strobe, want_search, want_done);
-        end
-    endtask
+    // what the bench comparator reads at a code, from the bench's own table
+    function automatic logic trips(input logic [3:0] value);
+        case (mode)
+            STUCK_LOW:  return 1'b0;
+            STUCK_HIGH: return 1'b1;
+            default:    return gain_of(value) > target_db;
+        endcase
+    endfunction
 
-    // largest code whose gm stays at or below the target
-    function automatic integer expected_result();
+    // code after the first decided bits, bit by bit
+    function automatic logic [3:0] reference_code(input integer decided);
+        logic [3:0] value;
+        value = 4'b0000;
+        for (int bit_index = 3; bit_index > 3 - decided; bit_index--) begin
+            value[bit_index] = 1'b1;
+            if (trips(value))
+                value[bit_index] = 1'b0;
+        end
+        return value;
+    endfunction
+
+    function automatic logic [3:0] expected_result();
+        return reference_code(4);
+    endfunction
+
+    // largest code whose gain stays at or below the target
+    function automatic integer largest_below_target();
         integer best = 0;
         for (int value = 0; value < 16; value++)
             if (gain_of(value) <= target_db)
@@ -103,21 +173,34 @@ module sar_bench_tb;
         return best;
     endfunction
 
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    task automatic fail(input string what);
+        failures++;
+        $display("sar_bench: FAIL %s at %0t", what, $realtime);
+    endtask
+
+    task automatic expect_outputs(input string what, input logic [3:0] want_code,
+                                  input logic want_strobe, input logic want_search,
+                                  input logic want_done);
+        checks++;
+        if ({code, strobe, search, done} !== {want_code, want_strobe, want_search, want_done})
+            fail($sformatf("%s: code %b strobe %b search %b done %b, expected %b %b %b %b",
+                           what, code, strobe, search, done,
+                           want_code, want_strobe, want_search, want_done));
+    endtask
+
     // Outputs after clock edge n of a search (n = 1 is the first edge after
-    // reset is released), from an independent bit-by-bit reference.
+    // reset is released), from the bit-by-bit reference.
     task automatic expect_cycle(input integer n, input string what);
         logic [3:0] reference;
-        integer     bit_index;
         integer     decided;
-        reference = 4'b0000;
         decided = (n < 4) ? 0 : (n - 2) / 2;
         if (decided > 4)
             decided = 4;
-        for (bit_index = 3; bit_index > 3 - decided; bit_index--) begin
-            reference[bit_index] = 1'b1;
-            if (gain_of(reference) > target_db)
-                reference[bit_index] = 1'b0;
-        end
+        reference = reference_code(decided);
         if (n >= 2 && decided < 4)
             reference[3 - decided] = 1'b1;
         expect_outputs(what, (n < 2) ? 4'b0000 : reference,
@@ -126,7 +209,27 @@ module sar_bench_tb;
                        (n >= 10));
     endtask
 
-    task automatic release_reset();
+    // every case ends here: a defined code, the expected one, with done
+    // Icarus 13 misreads $isunknown of a concatenation, so it takes a copy.
+    task automatic expect_settled(input string what, input logic [3:0] want);
+        logic [4:0] settled;
+        settled = {code, done};
+        checks++;
+        if ($isunknown(settled))
+            fail($sformatf("%s: code %b done %b not defined", what, code, done));
+        else if (done !== 1'b1 || code !== want)
+            fail($sformatf("%s: code %0d done %b, expected code %0d with done", what, code, done, want));
+        expect_outputs(what, want, 1'b0, 1'b0, 1'b1);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence steps
+    // ------------------------------------------------------------------------
+
+    task automatic start_search();
+        rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        expect_outputs("in reset", 4'b0000, 1'b0, 1'b0, 1'b0);
         @(negedge clk) rst_n = 1'b1;
     endtask
 
@@ -138,53 +241,146 @@ module sar_bench_tb;
         end
     endtask
 
-    // ------------------------------------------------------------------------
-    // Sequence
-    // ------------------------------------------------------------------------
+    // holds the clock for STOP_NS, checking that nothing moves
+    task automatic pause_clock(input integer edge_count, input string what);
+        clock_run = 1'b0;
+        repeat (5) begin
+            #(STOP_NS / 5);
+            expect_cycle(edge_count, what);
+        end
+        clock_run = 1'b1;
+    endtask
 
     // target between code position and the next, below code 0 and above 15 too
     function automatic real target_at(input integer position);
         if (position < 0)
-            return gain_table[0] - TARGET_FRACTION * (gain_table[1] - gain_table[0]);
+            return gain_of(0) - TARGET_FRACTION * (gain_of(1) - gain_of(0));
         if (position > 14)
-            return gain_table[15] + TARGET_FRACTION * (gain_table[15] - gain_table[14]);
-        return gain_table[position] + TARGET_FRACTION * (gain_table[position + 1] - gain_table[position]);
+            return gain_of(15) + TARGET_FRACTION * (gain_of(15) - gain_of(14));
+        return gain_of(position) + TARGET_FRACTION * (gain_of(position + 1) - gain_of(position));
     endfunction
 
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
     initial begin
-        // gain of every code, read from the model
+        $timeformat(-9, 0, " ns", 0);
+
+        // a missing file must fail here even if a model would not stop
+        for (int index = 0; index < CORNERS; index++) begin
+            int file;
+            file = $fopen({PARAMETER_FOLDER, "/", corner_name(index), ".txt"}, "r");
+            checks++;
+            if (file == 0)
+                fail($sformatf("no parameter file for %s in %s", corner_name(index), PARAMETER_FOLDER));
+            else
+                $fclose(file);
+        end
+
+        // gain of every code at every corner, read from the models
+        #1;
         for (int value = 0; value < 16; value++) begin
             table_code = value[3:0];
-            #1 gain_table[value] = table_gain_db;
+            #1;
+            for (int index = 0; index < CORNERS; index++)
+                gain_table[index * 16 + value] = model_gain(index);
+        end
+        reading = 1'b0;
+
+        // Finite gain at every corner, rising with code at tt, where the
+        // threshold sweep runs. At ss_hot the fitted gain bends over above
+        // code 9, as the transistors' S21 at codes 8 and 15 does, while the
+        // replica's gm that the chip compares still rises with current.
+        for (int index = 0; index < CORNERS; index++) begin
+            corner = index;
+            for (int value = 0; value < 16; value++) begin
+                checks++;
+                if (gain_of(value) != gain_of(value) || gain_of(value) > 1.0e3 || gain_of(value) < -1.0e3)
+                    fail($sformatf("%s gain at code %0d is %f", corner_name(index), value, gain_of(value)));
+                else if (index == 0 && value > 0 && gain_of(value) <= gain_of(value - 1))
+                    fail($sformatf("%s gain falls from code %0d to %0d", corner_name(index), value - 1, value));
+            end
         end
 
-        // every threshold position, below code 0 to above code 15
+        // every threshold position at tt, below code 0 to above code 15
+        corner = 0;
+        mode = MODEL;
         for (int position = -1; position <= 15; position++) begin
             target_db = target_at(position);
-
-            rst_n = 1'b0;
-            repeat (2) @(negedge clk);
-            expect_outputs("in reset", 4'b0000, 1'b0, 1'b0, 1'b0);
-            release_reset();
+            start_search();
             follow(1, 14, "search");
-            expect_outputs("result", expected_result(), 1'b0, 1'b0, 1'b1);
+            expect_settled($sformatf("threshold above code %0d", position), largest_below_target());
         end
+
+        // every corner at the 13 dB target
+        target_db = TARGET_DB;
+        for (int index = 0; index < CORNERS; index++) begin
+            corner = index;
+            start_search();
+            follow(1, 14, $sformatf("%s search", corner_name(index)));
+            expect_settled($sformatf("%s result", corner_name(index)), expected_result());
+            checks++;
+            if (expected_result() != largest_below_target())
+                fail($sformatf("%s search rule gives %0d, largest code under target %0d",
+                               corner_name(index), expected_result(), largest_below_target()));
+            $display("sar_bench: %s settles at code %0d, model gain %.3f dB against %.1f dB",
+                     corner_name(index), code, gain_of(code), target_db);
+        end
+
+        // comparator stuck at one value
+        corner = 0;
+        mode = STUCK_HIGH;
+        start_search();
+        follow(1, 14, "cmp stuck at 1");
+        expect_settled("cmp stuck at 1", 4'd0);
+        mode = STUCK_LOW;
+        start_search();
+        follow(1, 14, "cmp stuck at 0");
+        expect_settled("cmp stuck at 0", 4'd15);
+        mode = MODEL;
 
         // reset in mid-search restarts it, at every edge of the search
         target_db = target_at(6);
         for (int stop = 1; stop <= 10; stop++) begin
-            rst_n = 1'b0;
-            repeat (2) @(negedge clk);
-            release_reset();
+            start_search();
             follow(1, stop, "before restart");
             #(PERIOD / 4) rst_n = 1'b0;
             #1 expect_outputs("asynchronous reset", 4'b0000, 1'b0, 1'b0, 1'b0);
             @(negedge clk);
             expect_outputs("held in reset", 4'b0000, 1'b0, 1'b0, 1'b0);
-            release_reset();
+            @(negedge clk) rst_n = 1'b1;
             follow(1, 12, "restarted search");
-            expect_outputs("restarted result", expected_result(), 1'b0, 1'b0, 1'b1);
+            expect_settled("restarted result", expected_result());
         end
+
+        // clock paused after every edge of the search, low and high
+        for (int stop = 1; stop <= 10; stop++) begin
+            start_search();
+            follow(1, stop, "before pause");
+            #(PERIOD / 4) pause_clock(stop, "clock paused low");
+            follow(stop + 1, 14, "after low pause");
+            expect_settled($sformatf("paused low after edge %0d", stop), expected_result());
+
+            start_search();
+            follow(1, stop, "before pause");
+            @(posedge clk);
+            #(PERIOD / 4) pause_clock(stop + 1, "clock paused high");
+            follow(stop + 1, 14, "after high pause");
+            expect_settled($sformatf("paused high after edge %0d", stop), expected_result());
+        end
+
+        // reset while the clock is paused, then a full search
+        target_db = TARGET_DB;
+        start_search();
+        follow(1, 5, "before paused reset");
+        #(PERIOD / 4) clock_run = 1'b0;
+        #(STOP_NS / 2) rst_n = 1'b0;
+        #1 expect_outputs("reset without clock", 4'b0000, 1'b0, 1'b0, 1'b0);
+        #(STOP_NS / 2) rst_n = 1'b1;
+        #(PERIOD) clock_run = 1'b1;
+        follow(1, 14, "search after paused reset");
+        expect_settled("paused reset result", expected_result());
 
         // code holds after done
         repeat (50) begin
@@ -192,10 +388,11 @@ module sar_bench_tb;
             expect_outputs("hold", expected_result(), 1'b0, 1'b0, 1'b1);
         end
 
-        if (checks < 500) begin
+        if (checks < 1000) begin
             $display("sar_bench: only %0d checks made", checks);
             $fatal(1);
         end
+        $display("sar_bench: %0d checks", checks);
         $display("failures = %0d", failures);
         $finish;
     end

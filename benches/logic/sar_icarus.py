@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,10 +17,13 @@ TIMEOUT_S = 300
 # Benches
 # ============================================================================
 
+# source, figure, whether it runs around the model
 BENCHES = {
-    "reset": ("sar_reset_tb.sv", "unknown_outputs"),
-    "bench": ("sar_bench_tb.sv", "failures"),
+    "reset": ("sar_reset_tb.sv", "unknown_outputs", False),
+    "bench": ("sar_bench_tb.sv", "failures", True),
 }
+MODEL = ROOT / "model" / "lna_model.sv"
+PARAMETERS = ROOT / "model" / "parameters"
 
 
 class RunError(Exception):
@@ -45,30 +49,31 @@ def extract_count(text, name):
 # Run
 # ============================================================================
 
-def run(bench):
-    source, name = BENCHES[bench]
+def run(bench, parameters=PARAMETERS, model=MODEL):
+    """Figure of one bench, whose model reads its corners from the folder parameters."""
+    source, name, with_model = BENCHES[bench]
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RunError(f"{tool} not found")
 
     build = ROOT / "build" / "logic"
     build.mkdir(parents=True, exist_ok=True)
-    image = build / f"sar_{bench}.vvp"
-    image.unlink(missing_ok=True)
-
-    compile_command = ["iverilog", "-g2012", "-o", str(image),
-                       str(ROOT / "rtl" / "trim_sar.sv"),
-                       str(ROOT / "model" / "lna_model.sv"),
-                       str(ROOT / "benches" / "logic" / source)]
-    try:
-        compiled = subprocess.run(compile_command, capture_output=True, text=True,
-                                  timeout=TIMEOUT_S)
-        if compiled.returncode != 0:
-            raise RunError(f"compile failed:\n{compiled.stdout}{compiled.stderr}")
-        simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True,
-                                   text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise RunError(f"timeout after {TIMEOUT_S} s: {error.cmd[0]}") from error
+    with tempfile.TemporaryDirectory(dir=build, prefix=f"sar_{bench}_") as folder:
+        image = Path(folder) / f"sar_{bench}.vvp"
+        compile_command = ["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "trim_sar.sv")]
+        if with_model:
+            compile_command[2:2] = [f'-Psar_bench_tb.PARAMETER_FOLDER="{Path(parameters).resolve()}"']
+            compile_command.append(str(model))
+        compile_command.append(str(ROOT / "benches" / "logic" / source))
+        try:
+            compiled = subprocess.run(compile_command, capture_output=True, text=True,
+                                      timeout=TIMEOUT_S)
+            if compiled.returncode != 0:
+                raise RunError(f"compile failed:\n{compiled.stdout}{compiled.stderr}")
+            simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True,
+                                       text=True, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired as error:
+            raise RunError(f"timeout after {TIMEOUT_S} s: {error.cmd[0]}") from error
 
     output = simulated.stdout + simulated.stderr
     if simulated.returncode != 0:

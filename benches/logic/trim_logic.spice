@@ -7,8 +7,11 @@
 * Icarus runs once per ngspice process ("This VVP simulation has already run
 * and can not be reused"), so a run holds one search transient and no reset
 * may come before it. The held code after it needs no Icarus.
+* hold=1 holds code_hold with strobe and search low. hold=2 runs the tester's
+* check on the pins: code_hold, a strobe, code_next, a second strobe when
+* strobe_next=1, then search falls and code_hold returns.
 
-.param hold=0 code_hold=6
+.param hold=0 code_hold=6 code_next=7 strobe_next=1
 
 * logic threshold for reading the code nets in .control
 .csparam logic_threshold={vdd/2}
@@ -48,6 +51,39 @@ vlogic_code2   logic_code2   0  {vdd * (floor(code_hold / 4) - 2 * floor(code_ho
 vlogic_code3   logic_code3   0  {vdd * (floor(code_hold / 8) - 2 * floor(code_hold / 16))}
 vlogic_strobe  logic_strobe  0  0
 vlogic_search  logic_search  0  0
+vlogic_done    logic_done    0  {vdd}
+
+.elseif (hold == 2)
+
+* ============================================================================
+* Tester's check
+* ============================================================================
+* search rises at 100 ns. Each strobe comes 200 ns after search or the code
+* last moved and lasts 100 ns. Edges are 100 ps, the buffers add their own.
+
+vlogic_code0   logic_code0   0  pwl(0 {vdd * (code_hold - 2 * floor(code_hold / 2))}
++                                   410n {vdd * (code_hold - 2 * floor(code_hold / 2))}
++                                   410.1n {vdd * (code_next - 2 * floor(code_next / 2))}
++                                   720n {vdd * (code_next - 2 * floor(code_next / 2))}
++                                   720.1n {vdd * (code_hold - 2 * floor(code_hold / 2))})
+vlogic_code1   logic_code1   0  pwl(0 {vdd * (floor(code_hold / 2) - 2 * floor(code_hold / 4))}
++                                   410n {vdd * (floor(code_hold / 2) - 2 * floor(code_hold / 4))}
++                                   410.1n {vdd * (floor(code_next / 2) - 2 * floor(code_next / 4))}
++                                   720n {vdd * (floor(code_next / 2) - 2 * floor(code_next / 4))}
++                                   720.1n {vdd * (floor(code_hold / 2) - 2 * floor(code_hold / 4))})
+vlogic_code2   logic_code2   0  pwl(0 {vdd * (floor(code_hold / 4) - 2 * floor(code_hold / 8))}
++                                   410n {vdd * (floor(code_hold / 4) - 2 * floor(code_hold / 8))}
++                                   410.1n {vdd * (floor(code_next / 4) - 2 * floor(code_next / 8))}
++                                   720n {vdd * (floor(code_next / 4) - 2 * floor(code_next / 8))}
++                                   720.1n {vdd * (floor(code_hold / 4) - 2 * floor(code_hold / 8))})
+vlogic_code3   logic_code3   0  pwl(0 {vdd * (floor(code_hold / 8) - 2 * floor(code_hold / 16))}
++                                   410n {vdd * (floor(code_hold / 8) - 2 * floor(code_hold / 16))}
++                                   410.1n {vdd * (floor(code_next / 8) - 2 * floor(code_next / 16))}
++                                   720n {vdd * (floor(code_next / 8) - 2 * floor(code_next / 16))}
++                                   720.1n {vdd * (floor(code_hold / 8) - 2 * floor(code_hold / 16))})
+vlogic_strobe  logic_strobe  0  pwl(0 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0
++                                   610n 0 610.1n {vdd * strobe_next} 710n {vdd * strobe_next} 710.1n 0)
+vlogic_search  logic_search  0  pwl(0 0 100n 0 100.1n {vdd} 720n {vdd} 720.1n 0)
 vlogic_done    logic_done    0  {vdd}
 
 .else

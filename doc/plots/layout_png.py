@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # layout_png.py   Pictures of the drawn cells for the datasheet
 # ----------------------------------------------------------------------------
-# Run as: klayout -zz -r doc/plots/layout_png.py
+# Run as: klayout -zz -r doc/plots/layout_png.py [-rd cells=CELL,CELL]
 # Reads build/layout/CELL.gds (make layout) and writes doc/plots/CELL_layout.png,
 # which are generated files.
 
@@ -12,7 +12,7 @@ import pya
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
                       "sg13g2.lyp")
-CELLS = ("lna_core", "bias_dac")
+CELLS = ("lna_core", "bias_dac", "gm_replica", "gm_comparator")
 WIDTH = 900
 
 
@@ -35,5 +35,8 @@ def picture(cell):
     print(f"{out}: {box.width():.1f} x {box.height():.1f} um")
 
 
-for name in CELLS:
+chosen = globals().get("cells")
+for name in (chosen.split(",") if chosen else CELLS):
+    if name not in CELLS:
+        raise SystemExit(f"layout_png: {name} is not a drawn cell")
     picture(name)
