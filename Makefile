@@ -29,7 +29,7 @@ DRAWN := lna_core bias_dac gm_replica gm_comparator
 
 layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
 
-$(BUILD)/layout/%.gds: layout/%.py
+$(BUILD)/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py -rd out=$(BUILD)/layout
 
@@ -49,10 +49,10 @@ CROSSINGS := ss_cold_bcs ss_hot_bcs ff_hot_low ff_cold_wcs tt_iref_low tt_iref_h
              ff_cold_iref_low ss_hot_iref_high
 
 crossings: all
-	@for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml lna --corner $$corner --out $(BUILD)/crossings/$$corner \
-	        | grep "^lna $$corner" || exit 1; \
-	done
+	@mkdir -p $(BUILD)/crossings
+	@printf '%s\n' $(CROSSINGS) | xargs -P 8 -I NAME sh -c \
+	    'signoff sim benches/crossings.toml lna --corner NAME -j 1 --out $(BUILD)/crossings/NAME \
+	        > $(BUILD)/crossings/NAME.log 2>&1; grep "^lna NAME" $(BUILD)/crossings/NAME.log'
 
 # ============================================================================
 # Model parameters

@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BAND = (3.1e9, 4.85e9)
 CLOCK_NS = 100
 RESET_RELEASE_NS = 250
-SEARCH_END_NS = 1700
+SEARCH_END_NS = 1350
 BURST_START_NS = 1900
 BURST_NS = 6
 TONE_HZ = 4e9
@@ -88,7 +88,7 @@ def rf_sweep_cards(points, low=BAND[0], high=BAND[1]):
 def search_cards():
     """The search transient, then the settled code held in the same run."""
     return [
-        f"tran 1n {SEARCH_END_NS}n 0 1n",
+        f"tran 1n {SEARCH_END_NS}n 0 2n",
         "wrdata search.txt v(code0) v(code1) v(code2) v(code3) v(done) v(search) v(vdd)",
         "let last = length(time) - 1",
         "let half = 0.5 * v(vdd)[last]",
@@ -274,8 +274,8 @@ def function(env):
 # sweep is read from 2 ns on, because the bias shift that the tone rectifies
 # settles slowly and would otherwise add to a3.
 
-CUBIC_DBM             = (-42, -39, -36, -33, -30)
-COMPRESSION_DBM       = (-24, -21, -18, -15, -12, -9, -6)
+CUBIC_DBM             = (-42, -38, -34, -30)
+COMPRESSION_DBM       = (-24, -20, -16, -12, -8)
 CUBIC_WINDOW_NS       = (2.0, 4.0)
 COMPRESSION_WINDOW_NS = (1.5, 3.0)
 STEP_PS               = 2

@@ -203,6 +203,53 @@ the layout scripts.
 * Resistors placed by fixed offsets overlapped (fb shorted to lse_a). Every
   resistor is placed from the bounding box of the one before.
 
+1.19 Rref read 5% high once drawn
+---------------------------------
+
+The first drawn gm_replica passed LVS, but its replica row read dv 5.2% high,
+which would have moved the trip by about 1.5 codes. The rsil PCell has no
+bends, so each half of Rref was drawn as eight stripes of 21.5 um, and every
+stripe carries two heads of about 4.5 ohm at w = 1 um that the single 172 um
+stripe of the schematic did not have. Each half is now eight stripes of
+20.365 um in the schematic and the layout alike, which keeps it at 1.2 kohm.
+The replica row (I(MRb) - I(MRa) of the drawn pair against the schematic's,
+within 1%) caught it, which LVS could not, because resistor bodies are not
+compared.
+
+1.20 Comparator fault lost once the comparator was drawn
+--------------------------------------------------------
+
+The planted comparator fault was a width typo in the schematic of
+gm_comparator (xmpbo 44 um for 40 um). With the comparator simulated from its
+layout the patched schematic no longer reached any bench, so the fault would
+have gone uncaught. The mirrors are single PCells whose fingers share one
+width, so a width typo cannot be drawn. The fault is now a finger count
+(xmpbo six fingers for four), patched in the schematic and the layout script
+alike and rebuilt with make layout. The layout spreads the output's drain
+columns evenly by count, so that the patched layout still matches. It reads
+code 0 and 11.68 dB at 4 GHz at tt (signoff sim of the settle bench on a
+patched copy, extracted layouts), against the 12.8 dB floor of s21_typical.
+
+1.21 Logic bench assumed a gain that rises with code
+----------------------------------------------------
+
+Once the logic bench read the parameters of the four corners, it failed six
+checks at ss_hot, where the model's gain falls from code 9 to code 15. The
+transistors agree (S21 at 4 GHz of 16.20 dB at code 8 and 15.77 dB at code
+15, model bench at ss_hot). Its cause at the top codes was not traced,
+because the search rests on code 0 there. The search compares the replica's gm, which keeps rising
+with current, so only the threshold sweep at tt needs a rising gain. The
+bench now checks the rise at tt and a finite gain at every corner.
+
+1.22 cmp read after strobe fell
+-------------------------------
+
+The first tester bench read cmp after strobe fell and always saw 0, because
+the latch precharges and cmp returns low when strobe falls. trim_sar samples
+cmp on that same edge, where the buffered cmp still holds. The tester bench
+now reads cmp 2 ns before strobe falls, and the datasheet tells the tester to
+do the same.
+
 2. Attempts at Missed Limits
 ============================
 
@@ -314,9 +361,10 @@ the PCells' own stripes and gate bars, which routing does not change.
 3. Crossings
 ============
 
-The lna bench was run once outside CI at each crossing of the
-specification's ranges, on the extracted lna_core and bias_dac with the other
-blocks as schematics (make crossings, which runs
+The lna bench was run outside CI at each crossing of the specification's
+ranges, first on the extracted lna_core and bias_dac with the other blocks as
+schematics, then again after commit d07b8ca with every block extracted, which
+gave the same figures to the digits below (make crossings, which runs
 `signoff sim benches/crossings.toml lna --corner NAME`, where every corner's
 settings are given). S21 and NF are the worst over 3.1 to 4.85 GHz, margins
 are Vds less Vdsat in mV.
@@ -339,7 +387,67 @@ crossing now settles at code 10, with five codes to spare, and the slow, hot
 one was traced to the follower sink in triode (section 1.10). ss_hot_bcs keeps
 the least floor, 0.19 dB.
 
-4. Bench Notes
+4. Model and Trim Blocks on the Extracted Layouts
+==================================================
+
+4.1 Model
+---------
+
+The model bench fits the gain and noise laws at codes 0, 8 and 15 and takes
+the cubic term from a low power sweep at the settled code, read from 2 to
+4 ns on a fixed 2 ps step. a3/a1 must not move by more than 10% when the
+sweep's top point is dropped. The earlier sweep of 10 to 40 mV incident
+(-30 to -18 dBm) reached towards compression and gave a3/a1 of -90.4 /V^2 at
+tt, against -86.0 /V^2 from the low sweep (signoff sim of the model bench at
+tt, extracted lna_core and bias_dac). In the sign-off run of commit d07b8ca
+(every block extracted) the model agrees with the transistors within
+0.074 dB at every corner (ss_cold the worst), inside the 0.25 dB that the
+design aims for, so the laws needed no change. IIP3 less P1dB lies between
+9.8 and 10.5 dB, against 9.6 dB for a pure cubic.
+
+4.2 Settled spread with the drawn trim blocks
+---------------------------------------------
+
+The settle bench was run over the 20 samples of s21_settled at tt, ss_cold
+and ff_cold with gm_replica and gm_comparator as schematics (signoff sim at
+commit 037ee16 with lna_core and bias_dac extracted, the Rref of the replica
+still one stripe a half), and again in the sign-off run of commit d07b8ca
+with every block extracted. The seeds are the same. The spreads of S21 at
+4 GHz are listed below.
+
+=======  ==============================  ==============================
+Corner   Schematic trim blocks (dB)      Drawn trim blocks (dB)
+=======  ==============================  ==============================
+tt       12.53 to 13.60, sigma 0.288     13.00 to 13.75, sigma 0.185
+ss_cold  12.83 to 13.82, sigma 0.286     13.26 to 13.80, sigma 0.193
+ff_cold  12.52 to 13.18, sigma 0.214     12.72 to 13.18, sigma 0.162
+ss_hot   not run                         13.03 to 13.32, sigma 0.084
+=======  ==============================  ==============================
+
+The drawn blocks narrowed the spread by about a third. The two runs do not
+give the replica's own share of the spread, because signoff draws mismatch
+per instance. The extracted blocks have one instance a finger, so every
+draw of the trim blocks changes with the netlist while the core's draws
+stay. The replica and comparator were not run with mismatch apart from the
+rest, so their share of the drawn spread remains unmeasured. ss_hot rests on
+code 0, where the trim does not act and its spread is the core's and Mb's.
+
+4.3 Run time
+------------
+
+Every block simulated from its extracted layout has one MOS instance a
+finger (1191 in the macro, against about 150 in the schematics), and the
+settle bench at tt took 92 s against 9 s on the schematics. The sign-off run
+of commit d07b8ca took 39 minutes on 8 cores, 34 of them in the rows of the
+macro. The search transient was cut from 1700 to 1350 ns (done rises at
+1250 ns) with a 2 ns step limit in place of 1 ns, and the model's power
+sweeps from 12 to 9 points. Neither changed the settled code or S21 at tt and
+ss_hot (settle and lna benches, signoff sim). Merging the fingers of each
+device into one instance ran the settle bench six times faster with the same
+operating point, but gave 14.42 dB at 4 GHz against 13.13 dB, so it was not
+used and its cause was not traced.
+
+5. Bench Notes
 ==============
 
 The kit's resistors were checked once with .noise at ss_hot (105 C), each

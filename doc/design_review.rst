@@ -82,7 +82,8 @@ The findings are listed below with their severity.
      - Larger replica pair (sigma dVth 3 mV or less, four instances a side),
        gates at vg plus and minus dv/2, long-L comparator mirrors, replica
        off after the search.
-     - Row s21_settled, 20 samples at each corner.
+     - Row s21_settled, 20 samples at each corner, on the drawn replica
+       (an ABBA array with dummies) and comparator.
    * - R6
      - The follower driven through Lse shows negative output resistance
        near 9 GHz, so K falls under one.
@@ -113,10 +114,10 @@ The findings are listed below with their severity.
      - serious
      - Drawn cells get their layout key and a configuration of kind analog
        with DRC, LVS and extraction.
-     - The configurations of kind analog of lna_core and bias_dac (drc,
-       lvs, pex and one row each), and their layout keys in the macro's
-       configuration, so that every binding row runs on their extracted
-       netlists.
+     - The configurations of kind analog of lna_core, bias_dac, gm_replica
+       and gm_comparator (drc, lvs, pex and one row each), and their layout
+       keys in the macro's configuration, so that every binding row runs on
+       their extracted netlists.
    * - R10
      - Rollett K cannot show the stability of the internal feedback loop.
      - moderate

@@ -177,7 +177,7 @@ def main(argv):
             "The lna bench of the same run prints, at the settled code of each corner",
             "with no mismatch, the band figures, the margin of Vds over Vdsat of the",
             "core devices and gm1 times R(Rpar). The crossings below the corners are",
-            "the runs of make crossings, on the same view.",
+            "the runs of make crossings on the same cells and layouts.",
             "",
             *headroom(logs("lna", CORNERS) + crossed),
         ],

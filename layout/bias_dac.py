@@ -4,8 +4,13 @@
 
 import math
 import os
+import sys
 
-import pya
+# Put this folder on sys.path for draw.py, because klayout -r does not.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import draw
+from draw import GRID, Routes, box, contacts, hbar, ntap_strip, pcell, port, ring, via
 
 # ============================================================================
 # Device sizes (cells/bias_dac.spice)
@@ -93,130 +98,20 @@ NETS = ["iref", "nmir", "vbp", "vg", "vdd", "code0", "code1", "code2",
         "irefn", "pref", "irefp", "vcas", "nclamp", "ncasd", "ncas"]
 
 # ============================================================================
-# Drawing helpers
+# Devices
 # ============================================================================
-
-LAYERS = {
-    "Activ":       1,
-    "GatPoly":     5,
-    "Cont":        6,
-    "Metal1":      8,
-    "Metal2":     10,
-    "Via1":       19,
-    "Via2":       29,
-    "Metal3":     30,
-    "NWell":      31,
-    "Via3":       49,
-    "Metal4":     50,
-    "Via4":       66,
-    "Metal5":     67,
-    "TopVia1":   125,
-    "TopMetal1": 126,
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-GRID = 0.005
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("bias_dac")
-
-
-def box(name, x0, y0, x1, y1, datatype=0):
-    shape = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    top.shapes(layout.layer(LAYERS[name], datatype)).insert(shape)
-
-
-def hbar(name, x0, x1, y, width):
-    box(name, x0, y - width / 2, x1, y + width / 2)
-
-
-def vbar(name, x, y0, y1, width):
-    box(name, x - width / 2, y0, x + width / 2, y1)
-
-
-def pcell(kind, x, y, rotation=0, **params):
-    """One SG13_dev PCell, lengths given in um."""
-    values = {key: (f"{value:.6g}u" if isinstance(value, float) else value)
-              for key, value in params.items()}
-    cell = layout.create_cell(kind, "SG13_dev", values)
-    if cell is None:
-        raise RuntimeError(f"no PCell {kind} in SG13_dev")
-    top.insert(pya.DCellInstArray(cell.cell_index(),
-                                  pya.DTrans(rotation, False, x, y)))
-    return cell
-
-
-def via(x, y, bottom, upper):
-    """Via stack between two metals, with a pad on every metal."""
-    low, high = METALS.index(bottom), METALS.index(upper)
-    for index in range(low, high + 1):
-        if index == 0:
-            box("Metal1", x - 0.2, y - 0.13, x + 0.2, y + 0.13)
-        else:
-            box(METALS[index], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        if index < high:
-            box(f"Via{index + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def contacts(x0, x1, y):
-    count = max(1, int((x1 - x0 - 0.16) / 0.34) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * 0.34 / 2
-    for index in range(count):
-        x = start + index * 0.34
-        box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def port(name, metal, x0, y0, x1, y1):
-    box(metal, x0, y0, x1, y1)
-    box(metal, x0, y0, x1, y1, datatype=2)
-    for datatype in (2, 25):
-        text = pya.DText(name, pya.DTrans((x0 + x1) / 2, (y0 + y1) / 2))
-        top.shapes(layout.layer(LAYERS[metal], datatype)).insert(text)
-
+# Every MOS here has its gate bar on top and its rail underneath, the pMOS
+# included.
 
 def ptap_strip(x0, x1, y, margin=0.0):
     pcell("ptap1", x0, y, w=x1 - x0, l=1.0)
     box("Metal1", x0 - margin, y, x1 + margin, y + 1.0)
 
 
-def ntap_strip(x0, x1, y):
-    pcell("ntap1", x0, y, w=x1 - x0, l=1.0)
-    box("Metal1", x0, y, x1, y + 1.0)
-
-
-def ring(width, height):
-    """Tap ring inside the cell outline, the kit's pSD margin included."""
-    edge = 0.03
-    ptap_strip(edge, width - edge, edge, edge)
-    ptap_strip(edge, width - edge, height - 1.0 - edge, edge)
-    for x in (edge, width - 1.0):
-        pcell("ptap1", x, 1.5, w=1.0 - edge, l=height - 3.0)
-    box("Metal1", 0.0, 0.0, 1.0, height)
-    box("Metal1", width - 1.0, 0.0, width, height)
-
-
-class Mos:
-    """A MOS PCell and the coordinates of its columns and gates."""
+class Mos(draw.Mos):
 
     def __init__(self, name, x, y, w=None, ng=None):
-        kind, total, length, fingers = DEVICES[name]
-        self.l = length
-        self.ng = fingers if ng is None else ng
-        self.w = total if w is None else w
-        self.wf = math.floor(self.w / self.ng / GRID + 1e-6) * GRID
-        self.x, self.y, self.top = x, y, y + self.wf
-        pitch = length + 0.38
-        self.cols = [x + 0.15 + index * pitch for index in range(self.ng + 1)]
-        self.gates = [x + 0.34 + length / 2 + index * pitch
-                      for index in range(self.ng)]
-        self.width = self.ng * pitch + 0.3
-        pcell(kind, x, y, w=self.w, l=length, ng=self.ng)
-
-    def sources(self):
-        return self.cols[0::2]
-
-    def drains(self):
-        return self.cols[1::2]
+        super().__init__(name, x, y, w, ng, gate=False)
 
     def tap(self, columns, y, strap=True):
         """Via1 on each column at y, joined by a Metal2 strap."""
@@ -246,51 +141,6 @@ class Mos:
                 box("Metal1", x - 0.08, self.top - 0.1, x + 0.08, y_bar + 0.2)
         box("Metal1", x0, y_bar + 0.05, x1, y_bar + 0.35)
         return y_bar + 0.2
-
-
-class Routes:
-    """Metal3 risers and the Metal4 channel, refusing risers that touch."""
-
-    def __init__(self, channel_y):
-        self.tracks = {net: channel_y + 1.2 * index
-                       for index, net in enumerate(NETS)}
-        self.top = channel_y + 1.2 * len(NETS)
-        self.risers = []
-        self.extent = {}
-
-    def riser(self, net, x, stops):
-        """Metal3 line at x through stops, each (y, metal below)."""
-        y0 = min(y for y, _ in stops)
-        y1 = max(y for y, _ in stops)
-        for other, ox, oy0, oy1 in self.risers:
-            if other != net and abs(ox - x) < 0.61 and \
-                    y0 < oy1 + 0.61 and y1 > oy0 - 0.61:
-                raise RuntimeError(f"{net} riser at x = {x:.2f} meets {other}")
-        self.risers.append((net, x, y0, y1))
-        vbar("Metal3", x, y0 - 0.2, y1 + 0.2, 0.4)
-        for y, bottom in stops:
-            via(x, y, bottom, "Metal3")
-
-    def stack(self, net, x, y, bottom, upper):
-        """Via stack through Metal3 at (x, y), kept clear of other risers."""
-        self.riser(net, x, [(y, bottom), (y, "Metal3")])
-        via(x, y, "Metal3", upper)
-
-    def drop(self, net, x, *stops):
-        """Riser from terminals at x to the net's track."""
-        track = self.tracks[net]
-        self.riser(net, x, list(stops) + [(track, "Metal3")])
-        via(x, track, "Metal3", "Metal4")
-        low, high = self.extent.get(net, (x, x))
-        self.extent[net] = (min(low, x), max(high, x))
-
-    def draw(self):
-        for net, y in self.tracks.items():
-            low, high = self.extent[net]
-            if net in PORTS:
-                low = 0.0
-                port(net, "Metal4", 0.0, y - 0.25, 1.0, y + 0.25)
-            hbar("Metal4", max(low - 0.25, 0.0), high + 0.25, y, 0.5)
 
 
 # ============================================================================
@@ -638,6 +488,7 @@ def draw_resistors(routes, y0):
 # ============================================================================
 
 def build():
+    draw.start("bias_dac", DEVICES)
     nmir_bars = draw_array()
 
     # cascodes and channel
@@ -645,7 +496,7 @@ def build():
     cascodes = draw_cascodes(cascode_y)
     source_y, drain_y = cascode_y + SOURCE_Y, cascode_y + DRAIN_Y
     gate_y = cascode_y + GATE_Y + 0.2
-    routes = Routes(gate_y + 1.6)
+    routes = Routes(gate_y + 1.6, NETS, PORTS)
 
     # array drains to cascode sources
     for mirror, cascode, drain, _ in MIRRORS:
@@ -667,7 +518,7 @@ def build():
     draw_cap(routes)
 
     # upper rows
-    switch_y = routes.top + 2.8
+    switch_y = routes.top + 4.0
     units_y = draw_switches(routes, cascodes, switch_y) + 5.0
     units_top, units_end = draw_units(routes, units_y)
     references_y = units_top + 2.6
@@ -678,11 +529,9 @@ def build():
 
     height = draw_resistors(routes, references_y - 1.0) + 2.5
     routes.draw()
-    ring(WIDTH, height)
+    ring(WIDTH, height, flush=False)
     port("vss", "Metal1", 0.0, 30.0, 1.0, 31.0)
 
 
 build()
-folder = globals().get("out", "build/layout")
-os.makedirs(folder, exist_ok=True)
-layout.write(os.path.join(folder, "bias_dac.gds"))
+draw.save(globals().get("out", "build/layout"))

@@ -4,8 +4,15 @@
 
 import math
 import os
+import sys
 
 import pya
+
+# Put this folder on sys.path for draw.py, because klayout -r does not.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import draw
+from draw import snap
 
 # ============================================================================
 # Device sizes
@@ -51,7 +58,6 @@ MB_UNIT     = 2      # Mb fingers per island in the M1 array
 MSK_ROWS    = 6      # Msk is folded into this many rows
 ISLAND_GAP  = 0.50   # between diffusion islands of one row
 RING        = 1.00   # ptap ring width
-GRID        = 0.005
 
 # ============================================================================
 # Drawing helpers
@@ -80,15 +86,8 @@ CUT_RULES = {
 MIN_WIDTH = {"M1": 0.16, "M2": 0.40, "M3": 0.40, "M4": 0.40, "M5": 0.40,
              "TM1": 1.64, "TM2": 2.00}
 
-output = globals().get("out", "build/layout")
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("lna_core")
+layout, top = draw.start("lna_core")
 layer_index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 def box(layer, x1, y1, x2, y2):
@@ -867,6 +866,5 @@ for net in PORTS:
 # Output
 # ============================================================================
 
-os.makedirs(output, exist_ok=True)
-layout.write(os.path.join(output, "lna_core.gds"))
+draw.save(globals().get("out", "build/layout"))
 print("lna_core %.2f x %.2f um" % (width, height))

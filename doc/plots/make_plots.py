@@ -114,7 +114,7 @@ def gm_product(run, crossings, label):
     axis.set_xticks(range(len(names)), names, rotation=35, ha="right", fontsize=8)
     axis.set_ylabel("gm1 R(Rpar)")
     axis.grid(alpha=0.3, axis="y")
-    title(figure, f"lna bench at the held code, corners ({label}) and crossings (make crossings), extracted lna_core and bias_dac")
+    title(figure, f"lna bench at the held code, corners ({label}) and crossings (make crossings), every block extracted")
     figure.savefig(OUT / "gm1_rpar.png", dpi=80)
 
 

@@ -13,7 +13,7 @@ A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an 
             | vbp       | vcas           | vg                     | trim_sar
             v           v                v                        | (SystemVerilog,
   rf_in  +-------------------------------------------------+       |  10 MHz clock)
- ------->| lna_core: C1, M1 + Ls, M2/M4 cascodes (46:4),   |------> rf_out
+ ------->| lna_core: C1, M1 + Ls, M2/M4 cascodes (40:4),   |------> rf_out
          | Rfb1-Rfb2-Cfb feedback, Rpar load tuned by Lsh, |  50 ohm
          | Lse peaking damped by Rse, follower M3          |
          +--------------------------------------------------+
@@ -22,20 +22,22 @@ A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an 
 
 ## Results
 
-lna_core and bias_dac are drawn in KLayout from the kit's PCells (layout/, `make layout`), with zero DRC errors and an LVS match in their own configurations (signoff/lna_core.toml, signoff/bias_dac.toml), and every row of signoff/uwb_lna.toml simulates their extracted netlists, with gm_replica and gm_comparator as schematics. The figures below come from `signoff sim signoff/uwb_lna.toml BENCH --corner NAME` on the extracted core of commit 3256bf6's cells and layout (lna, settle, function and stability benches), the worst over the four corners.
+Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), with zero DRC errors, an LVS match and one row of its own in its configuration of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml simulates the extracted netlists of all four blocks and of the kit buffers that stand for the logic's pins. The figures below come from the sign-off run of commit d07b8ca (`signoff run` of every configuration, SIGNOFF PASS on all five), on those extracted layouts, the worst over the four corners.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
 | S21, 3.1 to 4.85 GHz | at least 11 dB | 11.25 dB (11.09 dB over 20 mismatch samples) | ss_hot |
 | NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.28 dB | ss_hot |
 | S11, 3.1 to 4.85 GHz | at most -8 dB | -8.65 dB | ss_hot |
-| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 21.5 / 0.64 | ss_hot |
+| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 20.5 / 0.64 | tt / ss_hot |
+| S21 at 4 GHz after the trim, 20 samples a corner | 11 to 15 dB | 12.72 to 13.80 dB | ff_cold, ss_cold |
 | S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 13.13 dB (code 2) | tt |
 | Burst gain after power-up and trim | at least 11 dB | 13.06 dB | tt |
 | Supply power after trim | at most 14 mW at tt | 12.30 mW | tt |
-| Trim DAC law on the extracted bias_dac | within 5 % | 2.79 % | tt |
+| Model S21 against the transistors at 4 GHz | within 0.5 dB | 0.074 dB | ss_cold |
+| Tester's trim check on the pins | no failed step | none failed | tt, ss_hot |
 
-The crossings of the ranges (make crossings) all meet the rows on the extracted core. The open items, printed by CI from signoff/pending, are the missed NF stretch, the S21 floor margin at ss_hot (0.25 dB of the 0.5 dB that the design aims for) and the drawn core's own gain row, which waits for a drawn replica and comparator. The Design Notes give the failures met, the attempts at the margin and the crossings.
+The datasheet gives every row at every corner, the curves, the settled spread, the supply current against code, the model's parameters and the tester's check, each from that run. The crossings of the ranges (make crossings) all meet the rows. The open items, printed by CI from signoff/pending, are the missed NF and IIP3 stretch rows at ss_hot and the S21 floor margin at ss_hot (0.25 dB of the 0.5 dB that the design aims for). The Design Notes give the failures met, the attempts at the margin, the crossings and the run time.
 
 ![S21, S11 and NF at each corner](doc/plots/rf_curves.png)
 
@@ -55,13 +57,19 @@ The tests, which CI runs through `.ci/run`: every configuration in signoff/ thro
 
     make test
 
+After a sign-off run, the model's parameter files, the datasheet's tables and its plots are written from its folder:
+
+    make model-parameters
+    python3 doc/make_tables.py build/signoff/uwb_lna build/crossings "the sign-off run of commit NNNNNNN"
+    make plots
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, the macro uwb_lna and the coil model |
 | rtl/ | trim_sar and its d_cosim wrapper |
-| model/ | the real-number SystemVerilog model lna_model and its bench |
+| model/ | the real-number SystemVerilog model lna_model, its bench, its characterisation and the parameters of each corner (`make model-parameters`) |
 | benches/ | the ngspice benches and the measurement code, benches/logic the logic's checks and flow |
 | layout/ | KLayout scripts of the drawn cells |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
