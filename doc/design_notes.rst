@@ -447,6 +447,11 @@ device into one instance ran the settle bench six times faster with the same
 operating point, but gave 14.42 dB at 4 GHz against 13.13 dB, so it was not
 used and its cause was not traced.
 
+With those cuts the clean-clone CI run of commit bd2e044 passed in 2031 s
+(33.9 minutes) on 8 cores, of which 27.3 minutes were the rows of the macro
+and 4.0 minutes its planted faults. That is over the 30 minutes that CI aims
+at, and stands in signoff/pending.
+
 5. Bench Notes
 ==============
 
