@@ -61,11 +61,6 @@ def fit_laws(gains_db, noise_db):
             "nf_15_db": float(noise_db[15]), "noise_slope": float(noise_slope), "noise_bend": float(noise_bend)}
 
 
-def law_gain_db(parameters, code):
-    x = trim_x(code)
-    return parameters["gain_15_db"] + 20 * (parameters["gain_slope"] * x + parameters["gain_bend"] * x * x)
-
-
 # ============================================================================
 # Cubic term and compression
 # ============================================================================
@@ -109,12 +104,6 @@ def cubic_drift_pct(amplitudes, outputs):
         raise MeasureError("the sweep shows no cubic term")
     return 100 * ((lower_a3 / lower_a1) / (a3 / a1) - 1)
 
-
-def iip3_dbm(cubic):
-    """Input third-order intercept of a cubic of a3/a1 = cubic, in dBm incident."""
-    if cubic == 0 or not math.isfinite(cubic):
-        raise MeasureError(f"no intercept for a cubic term of {cubic}")
-    return 10 * math.log10((4 / 3) / abs(cubic) / (2 * Z0) / 1e-3)
 
 
 def p1db_dbm(powers_dbm, gains_db, small_signal_db):

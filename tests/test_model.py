@@ -27,6 +27,11 @@ def law(code, top, slope, bend, scale):
     return top + scale * (slope * x + bend * x * x)
 
 
+def intercept_dbm(cubic):
+    """IIP3 of vout = a1 vin + a3 vin^3 with a3/a1 = cubic, incident into 50 ohm."""
+    return 10 * math.log10((4 / 3) / abs(cubic) / 100 / 1e-3)
+
+
 # ============================================================================
 # Gain and noise laws
 # ============================================================================
@@ -40,7 +45,6 @@ def test_fit_laws_known_slopes_bends_and_signs():
     assert laws["gain_bend"] == pytest.approx(-0.6, rel=1e-9)
     assert laws["noise_slope"] == pytest.approx(-0.5, rel=1e-9)
     assert laws["noise_bend"] == pytest.approx(0.3, rel=1e-9)
-    assert characterise.law_gain_db(laws, 4) == pytest.approx(law(4, 13.0, 0.8, -0.6, 20), abs=1e-9)
 
 
 def test_fit_laws_needs_its_three_codes():
@@ -94,13 +98,6 @@ def test_cubic_drift_is_zero_for_a_cubic_and_shows_a_fifth_order_term():
         characterise.cubic_drift_pct(amplitudes[:3], cubic_outputs(amplitudes[:3], 4.5, -400.0))
 
 
-def test_iip3_of_a_known_cubic():
-    assert characterise.iip3_dbm(-2.0) == pytest.approx(10 * math.log10(4 / 3 * 0.5 / 100 / 1e-3), abs=1e-9)
-    assert characterise.iip3_dbm(2.0) == characterise.iip3_dbm(-2.0)
-    with pytest.raises(MeasureError):
-        characterise.iip3_dbm(0.0)
-
-
 def test_p1db_of_a_pure_cubic_sits_9_6_db_under_its_intercept():
     cubic = -86.0
     powers = np.linspace(-24, -12, 25)
@@ -108,7 +105,7 @@ def test_p1db_of_a_pure_cubic_sits_9_6_db_under_its_intercept():
     gains = 20 * np.log10(cubic_outputs(amplitudes, 4.5, 4.5 * cubic) / amplitudes)
     p1db = characterise.p1db_dbm(powers, gains, 20 * math.log10(4.5))
     # 10 log10(1 / (1 - 10^-0.05)) is 9.636 dB
-    assert characterise.iip3_dbm(cubic) - p1db == pytest.approx(9.636, abs=0.02)
+    assert intercept_dbm(cubic) - p1db == pytest.approx(9.636, abs=0.02)
 
 
 def test_p1db_interpolates_and_takes_the_first_crossing_in_either_order():
@@ -179,7 +176,7 @@ def test_model_gives_its_law_and_intercept(tmp_path):
     assert figures["model_s21_db"] == pytest.approx(law(6, 13.5, 0.8, -0.6, 20), abs=1e-4)
     assert figures["model_path_gain_db"] == pytest.approx(figures["model_s21_db"], abs=1e-3)
     assert figures["model_nf_db"] == pytest.approx(law(6, 3.2, -0.5, 0.3, 10), abs=1e-4)
-    assert figures["iip3_dbm"] == pytest.approx(characterise.iip3_dbm(-2.0), abs=1e-4)
+    assert figures["iip3_dbm"] == pytest.approx(10 * math.log10(4 / 3 * 0.5 / 100 / 1e-3), abs=1e-4)
     higher = characterise.run_model(tmp_path, CASES / "model_parameters_good.txt", 15)
     assert higher["model_s21_db"] == pytest.approx(13.5, abs=1e-6)
 
