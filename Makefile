@@ -6,13 +6,13 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout typical crossings test signoff pytest plots clean
+.PHONY: all logic layout merged typical crossings mismatch-share test signoff pytest plots clean
 
 # ============================================================================
 # Build
 # ============================================================================
 
-all: logic layout
+all: logic layout merged
 
 logic: $(BUILD)/logic/trim_sar_cosim.vvp
 
@@ -23,15 +23,33 @@ $(BUILD)/logic/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv benches
 # Layout
 # ============================================================================
 # The drawn cells come from their scripts on every build, and the GDS is never
-# committed.
+# committed. They are drawn one at a time: the kit's PCell library writes
+# /tmp/bondpad_code_pre.py as it loads, and two KLayout runs at once trip
+# over that file (seen with make -j4).
 
 DRAWN := lna_core bias_dac gm_replica gm_comparator
+
+.NOTPARALLEL: layout merged
 
 layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
 
 $(BUILD)/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py -rd out=$(BUILD)/layout
+
+# ============================================================================
+# Merged netlists
+# ============================================================================
+# The macro simulates each block from Magic's extraction with the parallel
+# fingers of every device joined into one instance of m fingers, which the
+# kit's mismatch model then draws once, as it does for a multi-finger device.
+# signoff matches these netlists against the schematics before it runs them.
+
+merged: $(foreach cell,$(DRAWN),$(BUILD)/merged/$(cell).spice)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds layout/merge_fingers.py cells/%.spice
+	signoff extract signoff/lna_core.toml $*
+	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 # ============================================================================
 # Whole circuit at the typical corner
@@ -53,6 +71,36 @@ crossings: all
 	@printf '%s\n' $(CROSSINGS) | xargs -P 8 -I NAME sh -c \
 	    'signoff sim benches/crossings.toml lna --corner NAME -j 1 --out $(BUILD)/crossings/NAME \
 	        > $(BUILD)/crossings/NAME.log 2>&1; grep "^lna NAME" $(BUILD)/crossings/NAME.log'
+
+# ============================================================================
+# Share of the settled spread, outside CI
+# ============================================================================
+# The settle bench over 20 samples at tt and ff_cold with mismatch in every
+# block, in gm_replica alone, and in every block but gm_replica. A view
+# switches the kit's mismatch off by mm_ok=0 on each device line of the
+# blocks that it leaves out.
+
+SHARE_VIEWS  := all replica not_replica
+SHARE_OFF_replica     := lna_core bias_dac gm_comparator
+SHARE_OFF_not_replica := gm_replica
+
+mismatch-share: all
+	@for view in $(SHARE_VIEWS); do \
+	    mkdir -p $(BUILD)/mismatch_share/$$view; \
+	    for cell in $(DRAWN); do \
+	        cp $(BUILD)/merged/$$cell.spice $(BUILD)/mismatch_share/$$view/$$cell.spice; \
+	    done; \
+	done
+	@for cell in $(SHARE_OFF_replica); do \
+	    sed -E '/^X/ s/$$/ mm_ok=0/' $(BUILD)/merged/$$cell.spice > $(BUILD)/mismatch_share/replica/$$cell.spice; \
+	done
+	@for cell in $(SHARE_OFF_not_replica); do \
+	    sed -E '/^X/ s/$$/ mm_ok=0/' $(BUILD)/merged/$$cell.spice > $(BUILD)/mismatch_share/not_replica/$$cell.spice; \
+	done
+	@for view in $(SHARE_VIEWS); do for corner in tt ff_cold; do echo $$view $$corner; done; done | \
+	    xargs -P 6 -L 1 sh -c 'signoff sim benches/mismatch_share.toml settle -D view=$$0 --corner $$1 \
+	        --samples 20 -j 1 --out $(BUILD)/mismatch_share/$$0_$$1 > $(BUILD)/mismatch_share/$$0_$$1.log 2>&1; \
+	        echo "$$0: $$(grep "^settle $$1 mismatch" $(BUILD)/mismatch_share/$$0_$$1.log)"'
 
 # ============================================================================
 # Model parameters

@@ -18,8 +18,10 @@ Xdut     vg vcas search irefp irefn ia ib vdd 0 gm_replica
 * ============================================================================
 * Bias from copies of bias_dac
 * ============================================================================
-* The reference diode and its copies are bias_dac's without their cascodes.
-* The sink onto vbp carries I_t at the nominal code, 3 iref.
+* The reference diode and its copies are bias_dac's without their cascodes,
+* with the 24-finger vbp diode that bias_dac had when the row's schematic
+* references were taken; the row compares the drawn replica with its own
+* schematic on this same bias. The sink onto vbp carries 3 iref.
 
 XMref    iref   iref   0     0    sg13_lv_nmos  w=240u  l=4u     ng=15
 XMsink   vbp    iref   0     0    sg13_lv_nmos  w=480u  l=4u     ng=30

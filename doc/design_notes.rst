@@ -250,6 +250,38 @@ cmp on that same edge, where the buffered cmp still holds. The tester bench
 now reads cmp 2 ns before strobe falls, and the datasheet tells the tester to
 do the same.
 
+1.23 Band floor under 11 dB once each device drew its mismatch once
+---------------------------------------------------------------------
+
+With the fingers of each extracted device merged (section 4.3), the kit's
+mismatch draws dl (2 nm) and dw (4 nm) once for each device, as it does for a
+schematic device of many fingers. With one instance a finger those two draws
+had been averaged over the fingers. On the merged netlists the band floor at
+ss_hot read 10.99 dB at sample 5 of s21_band_ss_hot_mismatch (signoff sim of
+the lna bench, 20 samples, design of commit dcc4c52), against 11.09 dB with
+one instance a finger. ss_hot rests on code 0, where the trim cannot raise
+gm1 any further. The vbp diode of bias_dac now has 22 fingers in place of
+24, so that every 24-finger copy (into Mb, the core's follower sink and the
+vcas diode) carries 12/11 I_t. The attempts are in section 2.5.
+
+1.24 Layout builds collided in make -j
+--------------------------------------
+
+make -j4 all failed at bias_dac with "no PCell ptap1 in SG13_dev". The kit's
+PCell library writes /tmp/bondpad_code_pre.py as it loads, so two KLayout
+runs at once found the file half written. The Makefile draws the cells one
+at a time (.NOTPARALLEL on layout and merged).
+
+1.25 Parameter files named the merged cells schematics
+------------------------------------------------------
+
+signoff heads a configured netlist with 'CELL, extracted by the project' and
+then the cell's name, where Magic's netlist had 'CELL, extracted by Magic'
+on the line right above .subckt. model/characterise.py read only that line,
+so the first parameter files written from merged netlists named every drawn
+block a schematic. It now reads every comment line above .subckt, and a test
+case holds the configured heading.
+
 2. Attempts at Missed Limits
 ============================
 
@@ -333,10 +365,9 @@ Attempt  Change                                                          ss_hot 
 4        follower moved under Cc, lse_b and g3 feeds shortened, coils    11.25 dB
 =======  ==============================================================  ===============
 
-Attempt 4 is the design (Lg 1.65, Ls 0.48, Lsh 4.9 and Lse 5.4 nH). It keeps
-0.25 dB on the floor at ss_hot (11.09 dB at the worst of 20 mismatch
-samples), 0.22 dB on NF (4.28 dB) and 0.65 dB on S11, so the floor margin is
-missed and stands in signoff/pending. Rse at 600 or 1400 ohm, Rpar at 125 ohm
+Attempt 4 kept the coils that the design still has (Lg 1.65, Ls 0.48, Lsh
+4.9 and Lse 5.4 nH). It kept 0.25 dB on the floor at ss_hot (11.09 dB at the
+worst of 20 mismatch samples), 0.22 dB on NF (4.28 dB) and 0.65 dB on S11. Rse at 600 or 1400 ohm, Rpar at 125 ohm
 and M3 at 16 fingers each read lower. A DC-coupled follower (Cc and Rg3
 removed, lse_b tied to g3) read 11.60 dB at ss_hot on an edited extracted
 netlist, not a drawn layout, but costs the sink 57 mV of margin at ss_cold,
@@ -358,34 +389,58 @@ g3       30.2              26.8            23.9 to vss (Cc's bottom plate)
 casc, lg_b and g3 exceed their ceilings. Most of casc and lg_b belongs to
 the PCells' own stripes and gate bars, which routing does not change.
 
+Once each device drew its mismatch once (section 1.23), the floor at ss_hot
+fell to 10.99 dB at the worst of the 20 samples. Three more attempts were
+run with the lna bench on the merged netlists (signoff sim, ss_hot, 20
+samples, and at tt and the ss_hot_bcs crossing for the side effects):
+
+=======  ==============================================================  ===============
+Attempt  Change                                                          ss_hot floor
+=======  ==============================================================  ===============
+5a       Lg, Lsh and Lse swept about their values                        11.04 dB
+5b       xmvg 108 and 112 fingers, Mb's current alone raised             above 11 dB
+5c       vbp diode 22 fingers, so every copy carries 12/11 I_t            11.64 dB
+=======  ==============================================================  ===============
+
+5a gained 0.05 dB at best: a smaller Lg took S11 at ss_hot to -8.2 dB, and a
+larger Lse took S21 at 4 GHz at tt over 13.2 dB. 5b raised M1's current but
+not the follower's, whose sink is a copy of vbp, so the search settled lower
+at the crossings and the floor at ss_hot_bcs fell to 10.65 dB. 5c raises
+every copy together and is the design. It reads 11.85 dB at ss_hot without
+mismatch and 11.64 dB at the worst of the 20 samples (sample 7), with NF at
+4.09 dB and S11 at -8.81 dB; the lowest floor of the four corners is now
+tt's, 11.60 dB. The 0.5 dB margin on the floor is met at every corner. A 21
+or 20-finger diode raised S21 at 4 GHz at tt over 13.2 dB or left the search
+on code 0 at tt.
+
 3. Crossings
 ============
 
-The lna bench was run outside CI at each crossing of the specification's
-ranges, first on the extracted lna_core and bias_dac with the other blocks as
-schematics, then again after commit d07b8ca with every block extracted, which
-gave the same figures to the digits below (make crossings, which runs
-`signoff sim benches/crossings.toml lna --corner NAME`, where every corner's
-settings are given). S21 and NF are the worst over 3.1 to 4.85 GHz, margins
-are Vds less Vdsat in mV.
+The lna bench is run outside CI at each crossing of the specification's
+ranges (make crossings, which runs `signoff sim benches/crossings.toml lna
+--corner NAME`, where every corner's settings are given). The figures below
+are from the merged extracted netlists of every block with the 22-finger vbp
+diode, run at the commit that adopted it. S21 and NF are the worst over 3.1
+to 4.85 GHz, margins are Vds less Vdsat in mV.
 
 ==================  ================================  ====  =========  =========  =====  ======  ==========  ============
 Corner              Settings                          Code  S21 (dB)   S21 4 GHz  NF     S11     M1 / Msk    gm1 R(Rpar)
 ==================  ================================  ====  =========  =========  =====  ======  ==========  ============
-ss_cold_bcs         ss, 1.08 V, -40 C, bcs passives   10    11.59      12.58      2.81   -11.41  100 / 60    9.04
-ss_hot_bcs          ss, 1.08 V, 105 C, bcs passives   3     11.19      12.70      4.16   -9.36   136 / 100   9.56
-ff_hot_low          ff, 1.08 V, 105 C, typ. passives  0     11.59      13.19      4.16   -8.92   164 / 223   10.35
-ff_cold_wcs         ff, 1.32 V, -40 C, wcs passives   2     12.00      13.38      2.95   -10.30  172 / 432   9.24
-tt_iref_low         tt, iref 10% low                  3     11.50      12.98      3.59   -9.65   171 / 282   9.18
-tt_iref_high        tt, iref 10% high                 1     11.69      13.17      3.53   -9.73   176 / 277   9.40
-ff_cold_iref_low    ff_cold, iref 10% low             9     11.83      12.86      2.85   -11.42  181 / 374   8.94
-ss_hot_iref_high    ss_hot, iref 10% high             0     11.94      13.83      4.06   -8.84   161 / 123   11.55
+ss_cold_bcs         ss, 1.08 V, -40 C, bcs passives   9     11.71      12.70      2.78   -11.45  97 / 53     9.23
+ss_hot_bcs          ss, 1.08 V, 105 C, bcs passives   2     11.19      12.70      4.16   -9.36   136 / 100   9.56
+ff_hot_low          ff, 1.08 V, 105 C, typ. passives  0     12.18      13.75      3.97   -9.10   177 / 206   11.11
+ff_cold_wcs         ff, 1.32 V, -40 C, wcs passives   1     11.95      13.33      2.97   -10.28  170 / 433   9.17
+tt_iref_low         tt, iref 10% low                  2     11.50      12.98      3.59   -9.65   171 / 282   9.18
+tt_iref_high        tt, iref 10% high                 0     11.57      13.05      3.57   -9.68   173 / 280   9.26
+ff_cold_iref_low    ff_cold, iref 10% low             8     11.99      13.01      2.81   -11.49  187 / 368   9.15
+ss_hot_iref_high    ss_hot, iref 10% high             0     12.49      14.33      3.90   -8.99   156 / 105   12.28
 ==================  ================================  ====  =========  =========  =====  ======  ==========  ============
 
 Every crossing meets the rows, so none is kept as a corner. The slow, cold
-crossing now settles at code 10, with five codes to spare, and the slow, hot
-one was traced to the follower sink in triode (section 1.10). ss_hot_bcs keeps
-the least floor, 0.19 dB.
+crossing settles at code 9, with six codes to spare, and keeps 53 mV on the
+follower sink (section 1.10). ss_hot_bcs keeps the least floor, 0.19 dB, as
+before the diode change. The ranges are crossed one corner each and without
+mismatch, so the crossings carry no margin of their own.
 
 4. Model and Trim Blocks on the Extracted Layouts
 ==================================================
@@ -405,54 +460,85 @@ tt, extracted lna_core and bias_dac). In the sign-off run of commit d07b8ca
 design aims for, so the laws needed no change. IIP3 less P1dB lies between
 9.8 and 10.5 dB, against 9.6 dB for a pure cubic.
 
+On the merged netlists with the 22-finger vbp diode (signoff sim of the
+model bench at each corner) the agreement is 0.035 dB at tt, 0.171 dB at
+ss_cold, 0.011 dB at ff_cold and under 1e-6 dB at ss_hot, which settles on
+code 0, one of the three codes that the laws are fitted at. ss_cold settles
+on code 3, between the fit codes 0 and 8, where the quadratic law in
+log10 of the current bends furthest from the transistors. It stays inside
+the 0.25 dB aimed for. IIP3 less P1dB lies between 9.67 and 10.87 dB.
+
 4.2 Settled spread with the drawn trim blocks
 ---------------------------------------------
 
-The settle bench was run over the 20 samples of s21_settled at tt, ss_cold
-and ff_cold with gm_replica and gm_comparator as schematics (signoff sim at
-commit 037ee16 with lna_core and bias_dac extracted, the Rref of the replica
-still one stripe a half), and again in the sign-off run of commit d07b8ca
-with every block extracted. The seeds are the same. The spreads of S21 at
-4 GHz are listed below.
+The settle bench was run over the 20 samples of s21_settled with the same
+seeds in three views: gm_replica and gm_comparator as schematics (signoff
+sim at commit 037ee16 with lna_core and bias_dac extracted, the Rref of the
+replica still one stripe a half), every block extracted with one instance a
+finger (the sign-off run of commit d07b8ca), and every block extracted with
+its fingers merged and the 22-finger vbp diode (signoff sim at the commit
+that adopted it). The spreads of S21 at 4 GHz are listed below in dB.
 
-=======  ==============================  ==============================
-Corner   Schematic trim blocks (dB)      Drawn trim blocks (dB)
-=======  ==============================  ==============================
-tt       12.53 to 13.60, sigma 0.288     13.00 to 13.75, sigma 0.185
-ss_cold  12.83 to 13.82, sigma 0.286     13.26 to 13.80, sigma 0.193
-ff_cold  12.52 to 13.18, sigma 0.214     12.72 to 13.18, sigma 0.162
-ss_hot   not run                         13.03 to 13.32, sigma 0.084
-=======  ==============================  ==============================
+=======  ===========================  ===========================  ===========================
+Corner   Schematic trim blocks        Extracted, one a finger      Extracted, merged
+=======  ===========================  ===========================  ===========================
+tt       12.53 to 13.60, sigma 0.288  13.00 to 13.75, sigma 0.185  12.38 to 13.73, sigma 0.327
+ss_cold  12.83 to 13.82, sigma 0.286  13.26 to 13.80, sigma 0.193  12.57 to 14.18, sigma 0.358
+ff_cold  12.52 to 13.18, sigma 0.214  12.72 to 13.18, sigma 0.162  12.22 to 13.55, sigma 0.352
+ss_hot   not run                      13.03 to 13.32, sigma 0.084  13.58 to 13.95, sigma 0.102
+=======  ===========================  ===========================  ===========================
 
-The drawn blocks narrowed the spread by about a third. The two runs do not
-give the replica's own share of the spread, because signoff draws mismatch
-per instance. The extracted blocks have one instance a finger, so every
-draw of the trim blocks changes with the netlist while the core's draws
-stay. The replica and comparator were not run with mismatch apart from the
-rest, so their share of the drawn spread remains unmeasured. ss_hot rests on
-code 0, where the trim does not act and its spread is the core's and Mb's.
+The view with one instance a finger understated the spread: it averaged the
+kit's dl and dw draws over the fingers of each device (section 1.23). The
+merged view draws them once a device, as the schematic does, and its spread
+is as wide as the schematic's or wider (0.352 against 0.214 dB at ff_cold). The merged spread stays inside the 11 to 15 dB
+of s21_settled at every corner, with 0.82 dB to spare at ss_cold.
+
+The replica's share was measured by make mismatch-share, which runs the
+same bench on the merged netlists with the kit's mismatch switched off
+(mm_ok=0) on every device of the blocks left out (benches/mismatch_share.toml,
+signoff sim, 20 samples, same seeds):
+
+=======  ===========================  ===========================  ===========================
+Corner   Every block                  gm_replica alone             Every block but gm_replica
+=======  ===========================  ===========================  ===========================
+tt       12.38 to 13.73, sigma 0.327  12.35 to 13.71, sigma 0.417  12.91 to 13.30, sigma 0.115
+ff_cold  12.22 to 13.55, sigma 0.352  12.17 to 13.54, sigma 0.368  12.58 to 13.16, sigma 0.127
+=======  ===========================  ===========================  ===========================
+
+The drawn replica takes most of the settled spread: alone it gives a sigma
+of 0.42 dB at tt and 0.37 dB at ff_cold, against 0.12 and 0.13 dB from all
+the other blocks together, so about nine tenths of the variance is the
+replica's. Twenty samples leave a sigma uncertain by about 16%, which is why
+the replica alone reads above every block together at tt. The replica's
+part is the random mismatch of MRa, MRb and their rsil loads; the kit's
+model holds no gradient, so the common-centroid array earns nothing in these
+figures. ss_hot rests on code 0, where the trim does not act and the spread
+is the core's and Mb's, and it was not run in this study.
 
 4.3 Run time
 ------------
 
-Every block simulated from its extracted layout has one MOS instance a
-finger (1191 in the macro, against about 150 in the schematics), and the
-settle bench at tt took 92 s against 9 s on the schematics. The sign-off run
-of commit d07b8ca took 39 minutes on 8 cores, 34 of them in the rows of the
-macro. The search transient was cut from 1700 to 1350 ns (done rises at
-1250 ns) with a 2 ns step limit in place of 1 ns, and the model's power
-sweeps from 12 to 9 points. Neither changed the settled code or S21 at tt and
-ss_hot (settle and lna benches, signoff sim). Merging the fingers of each
-device into one instance ran the settle bench six times faster with the same
-operating point, but gave 14.42 dB at 4 GHz against 13.13 dB, so it was not
-used and its cause was not traced.
+With one MOS instance a finger (1191 in the macro, against about 150 in the
+schematics) the settle bench at tt took 82 s, 73 s of it in the transient
+(7893 iterations over 2537 time points, 63 s of that in device evaluation),
+and the clean-clone CI runs of commits bd2e044 and 1232323 took 33.9 and
+29.7 minutes on 8 cores. A looser reltol of 1e-3 only halved the bench and
+was not used.
 
-With those cuts the clean-clone CI run of commit bd2e044 passed in 2031 s
-(33.9 minutes) on 8 cores, of which 27.3 minutes were the rows of the macro
-and 4.0 minutes its planted faults, and the run of commit 1232323 (a change
-to the model's Python and its tests alone) passed in 1782 s (29.7 minutes).
-CI therefore sits at the 30 minutes that it aims at with no margin, which
-stands in signoff/pending.
+layout/merge_fingers.py now joins the parallel fingers of each device in
+the netlist that `signoff extract` writes: fingers of the same model, gate,
+bulk, width and length on the same pair of source and drain nets become one
+instance of m fingers with the mean of their junction areas and perimeters,
+so m times each is their sum; a mirrored finger joins its twin with its
+drain and source sides swapped. The four blocks then have 93 MOS instances,
+against 1185. signoff
+matches each merged netlist against its schematic before it runs it. At tt
+and code 2 the AC sweep of the merged netlists gave the same operating point
+and S21 within 1e-8 dB of the per-finger netlists, in 1.07 s against 8.0 s.
+An earlier merge, whose script was not kept, had read 14.42 dB at 4 GHz
+against 13.13 dB; its fault was not traced. The settle bench now takes about
+12 s a sample on one core.
 
 5. Bench Notes
 ==============

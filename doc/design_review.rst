@@ -26,6 +26,9 @@ reviewer read the revised plan with the specification, the locked limits,
 the notes and the cells, by hand calculation. Its five findings are R20 to
 R24.
 
+Rows R25 and R26 are changes made once every block was drawn, each checked
+by simulation on the merged extracted netlists.
+
 2. Findings
 ===========
 
@@ -234,3 +237,25 @@ The findings are listed below with their severity.
      - No crossing fails once the headroom is mended, so none is kept as a
        corner and none needs its own settled row.
      - The crossing runs of make crossings in the design notes.
+   * - R25
+     - With one MOS instance a finger, the kit's dl and dw draws were
+       averaged over the fingers of each device, so mismatch was
+       understated (settled sigma at tt 0.185 dB against 0.341 dB once
+       merged) and the ss_hot floor over 20 samples read 11.09 dB where it
+       was 10.99 dB.
+     - serious
+     - The fingers of each extracted device are merged into one instance of
+       m fingers (layout/merge_fingers.py), and every row of the macro runs
+       the merged netlists, which signoff matches against the schematics.
+     - Rows s21_band_ss_hot_mismatch and s21_settled on the merged
+       netlists, the merge's own tests, and the per-finger against merged
+       AC comparison in the design notes.
+   * - R26
+     - On the merged netlists ss_hot rests on code 0 with the band floor
+       under 11 dB, and raising Mb's current alone starves the follower at
+       the slow, hot crossing.
+     - serious
+     - The vbp diode of bias_dac has 22 fingers, so that Mb, the follower
+       sink and the vcas diode all carry 12/11 of their earlier current.
+     - Rows s21_band_ss_hot_mismatch and power, row dac_law of bias_dac
+       against 48/11 I_nom, and the crossing runs of make crossings.

@@ -231,19 +231,23 @@ def run_view(run, corner):
 def drawn_cells(folder):
     """Cells that the run's netlist took from extraction, and those it took as schematics.
 
-    signoff heads every cell of cells.spice with a comment line that names
-    the cell, and adds 'extracted by Magic' for a drawn one.
+    signoff heads every cell of cells.spice with comment lines that name the
+    cell, one of which says 'extracted by Magic' or 'extracted by the
+    project' (a configured netlist) for a drawn one.
     """
     netlist = Path(folder, "cells.spice")
     if not netlist.is_file():
         raise MeasureError(f"{netlist} is missing")
-    drawn, schematic, previous = [], [], ""
+    drawn, schematic, heading = [], [], []
     for line in netlist.read_text(errors="replace").splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt":
-            (drawn if "extracted" in previous else schematic).append(words[1])
-        if line.strip():
-            previous = line
+            extracted = any("extracted by" in comment for comment in heading)
+            (drawn if extracted else schematic).append(words[1])
+        if line.startswith("*"):
+            heading.append(line)
+        elif line.strip():
+            heading = []
     if not drawn and not schematic:
         raise MeasureError(f"{netlist} holds no subcircuit")
     return drawn, schematic

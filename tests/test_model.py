@@ -220,6 +220,17 @@ def test_generator_writes_every_corner_with_its_origin(tmp_path):
     assert "mixed" in [line for line in (out / "ss_hot.txt").read_text().splitlines() if line.startswith("# view")][0]
 
 
+def test_drawn_cells_reads_a_configured_netlist_as_extracted():
+    drawn, schematic = characterise.drawn_cells(CASES / "model_cells_configured")
+    assert drawn == ["lna_core", "bias_dac"]
+    assert schematic == ["gm_replica"]
+
+
+def test_drawn_cells_fails_without_its_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        characterise.drawn_cells(tmp_path)
+
+
 def test_generator_takes_each_corner_from_one_of_several_runs(tmp_path):
     first, second = copy_run(tmp_path), tmp_path / "second"
     (second / "spec" / "model").mkdir(parents=True)

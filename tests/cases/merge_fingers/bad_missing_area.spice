@@ -1,0 +1,4 @@
+* no source area
+.subckt bad d g s b
+X1 d g s b sg13_lv_nmos ad=1p pd=2u ps=2u w=4u l=0.13u pre_layout=0
+.ends

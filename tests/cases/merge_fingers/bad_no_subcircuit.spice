@@ -1,0 +1,2 @@
+* no subcircuit at all
+R1 a b 1k

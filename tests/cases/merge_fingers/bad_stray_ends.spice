@@ -1,0 +1,2 @@
+* an .ends with no .subckt
+.ends

@@ -57,6 +57,8 @@ The tests, which CI runs through `.ci/run`: every configuration in signoff/ thro
 
     make test
 
+`make all` draws the blocks, extracts each with `signoff extract` and merges the parallel fingers of every device into one instance (build/merged/, which every row of the macro simulates). Outside CI, `make crossings` runs the lna bench at the crossings of the ranges, and `make mismatch-share` runs the settle bench with mismatch in some blocks only.
+
 After a sign-off run, the model's parameter files, the datasheet's tables and its plots are written from its folder:
 
     make model-parameters
