@@ -540,6 +540,13 @@ An earlier merge, whose script was not kept, had read 14.42 dB at 4 GHz
 against 13.13 dB; its fault was not traced. The settle bench now takes about
 12 s a sample on one core.
 
+The clean-clone CI run of commit 0b25c66 (`.ci/run` with an empty HOME)
+passed in 418 s (7.0 minutes) on 8 cores: 245 s for the rows of the macro,
+42 s for its planted faults and 72 s for the row of lna_core, whose own
+configuration still has signoff extract one instance a finger. Every
+configuration ended SIGNOFF PASS, so the 30 minutes that CI aims at hold
+with room to spare.
+
 5. Bench Notes
 ==============
 

@@ -22,22 +22,22 @@ A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an 
 
 ## Results
 
-Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), with zero DRC errors, an LVS match and one row of its own in its configuration of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml simulates the extracted netlists of all four blocks and of the kit buffers that stand for the logic's pins. The figures below come from the sign-off run of commit d07b8ca (`signoff run` of every configuration, SIGNOFF PASS on all five), on those extracted layouts, the worst over the four corners.
+Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), with zero DRC errors, an LVS match and one row of its own in its configuration of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml simulates the extracted netlists of all four blocks, with the parallel fingers of each device merged into one instance (`make merged`), and the kit buffers that stand for the logic's pins. The figures below come from the sign-off run in the clean-clone CI run of commit 0b25c66 (`signoff run` of every configuration, SIGNOFF PASS on all five), on those merged extracted netlists, the worst over the four corners.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| S21, 3.1 to 4.85 GHz | at least 11 dB | 11.25 dB (11.09 dB over 20 mismatch samples) | ss_hot |
-| NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.28 dB | ss_hot |
-| S11, 3.1 to 4.85 GHz | at most -8 dB | -8.65 dB | ss_hot |
-| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 20.5 / 0.64 | tt / ss_hot |
-| S21 at 4 GHz after the trim, 20 samples a corner | 11 to 15 dB | 12.72 to 13.80 dB | ff_cold, ss_cold |
-| S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 13.13 dB (code 2) | tt |
-| Burst gain after power-up and trim | at least 11 dB | 13.06 dB | tt |
-| Supply power after trim | at most 14 mW at tt | 12.30 mW | tt |
-| Model S21 against the transistors at 4 GHz | within 0.5 dB | 0.074 dB | ss_cold |
+| S21, 3.1 to 4.85 GHz | at least 11 dB | 11.60 dB (ss_hot: 11.85 dB, 11.64 dB over 20 mismatch samples) | tt |
+| NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.09 dB | ss_hot |
+| S11, 3.1 to 4.85 GHz | at most -8 dB | -8.81 dB | ss_hot |
+| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 19.6 / 0.65 | tt / ss_hot |
+| S21 at 4 GHz after the trim, 20 samples a corner | 11 to 15 dB | 12.22 to 14.18 dB | ff_cold, ss_cold |
+| S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 13.08 dB (code 1) | tt |
+| Burst gain after power-up and trim | at least 11 dB | 12.89 dB (13.00 dB at tt) | ff_cold |
+| Supply power after trim | at most 14 mW at tt | 12.20 mW | tt |
+| Model S21 against the transistors at 4 GHz | within 0.5 dB | 0.171 dB | ss_cold |
 | Tester's trim check on the pins | no failed step | none failed | tt, ss_hot |
 
-The datasheet gives every row at every corner, the curves, the settled spread, the supply current against code, the model's parameters and the tester's check, each from that run. The crossings of the ranges (make crossings) all meet the rows. The open items, printed by CI from signoff/pending, are the missed NF and IIP3 stretch rows at ss_hot and the S21 floor margin at ss_hot (0.25 dB of the 0.5 dB that the design aims for). The Design Notes give the failures met, the attempts at the margin, the crossings and the run time.
+The datasheet gives every row at every corner, the curves, the settled spread, the supply current against code, the model's parameters and the tester's check, each from that run. The crossings of the ranges (make crossings) all meet the rows. The open items, printed by CI from signoff/pending, are the missed NF and IIP3 stretch rows at ss_hot, which gate nothing. The clean-clone CI run of commit 0b25c66 took 7.0 minutes on 8 cores. The Design Notes give the failures met, the attempts at the margin, the crossings, the replica's share of the settled spread and the run time.
 
 ![S21, S11 and NF at each corner](doc/plots/rf_curves.png)
 
