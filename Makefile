@@ -47,9 +47,11 @@ $(BUILD)/layout/%.gds: layout/%.py layout/draw.py
 
 merged: $(foreach cell,$(DRAWN),$(BUILD)/merged/$(cell).spice)
 
+# signoff extract writes build/extracted/CELL.spice whatever BUILD is.
+
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds layout/merge_fingers.py cells/%.spice
 	signoff extract signoff/lna_core.toml $*
-	python3 layout/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # ============================================================================
 # Whole circuit at the typical corner
@@ -78,28 +80,23 @@ crossings: all
 # The settle bench over 20 samples at tt and ff_cold with mismatch in every
 # block, in gm_replica alone, and in every block but gm_replica. A view
 # switches the kit's mismatch off by mm_ok=0 on each device line of the
-# blocks that it leaves out.
+# blocks that it leaves out, and benches/crossings.toml reads its netlists.
 
-SHARE_VIEWS  := all replica not_replica
+SHARE_VIEWS           := all replica not_replica
+SHARE_OFF_all         :=
 SHARE_OFF_replica     := lna_core bias_dac gm_comparator
 SHARE_OFF_not_replica := gm_replica
 
 mismatch-share: all
-	@for view in $(SHARE_VIEWS); do \
-	    mkdir -p $(BUILD)/mismatch_share/$$view; \
-	    for cell in $(DRAWN); do \
-	        cp $(BUILD)/merged/$$cell.spice $(BUILD)/mismatch_share/$$view/$$cell.spice; \
-	    done; \
-	done
-	@for cell in $(SHARE_OFF_replica); do \
-	    sed -E '/^X/ s/$$/ mm_ok=0/' $(BUILD)/merged/$$cell.spice > $(BUILD)/mismatch_share/replica/$$cell.spice; \
-	done
-	@for cell in $(SHARE_OFF_not_replica); do \
-	    sed -E '/^X/ s/$$/ mm_ok=0/' $(BUILD)/merged/$$cell.spice > $(BUILD)/mismatch_share/not_replica/$$cell.spice; \
-	done
+	@$(foreach view,$(SHARE_VIEWS), mkdir -p $(BUILD)/mismatch_share/$(view); \
+	    $(foreach cell,$(DRAWN), \
+	        $(if $(filter $(cell),$(SHARE_OFF_$(view))), \
+	            sed -E '/^X/ s/$$/ mm_ok=0/', cat) \
+	        $(BUILD)/merged/$(cell).spice > $(BUILD)/mismatch_share/$(view)/$(cell).spice;))
 	@for view in $(SHARE_VIEWS); do for corner in tt ff_cold; do echo $$view $$corner; done; done | \
-	    xargs -P 6 -L 1 sh -c 'signoff sim benches/mismatch_share.toml settle -D view=$$0 --corner $$1 \
-	        --samples 20 -j 1 --out $(BUILD)/mismatch_share/$$0_$$1 > $(BUILD)/mismatch_share/$$0_$$1.log 2>&1; \
+	    xargs -P 6 -L 1 sh -c 'signoff sim benches/crossings.toml settle -D netlists=$(BUILD)/mismatch_share/$$0 \
+	        --corner $$1 --samples 20 -j 1 --out $(BUILD)/mismatch_share/$$0_$$1 \
+	        > $(BUILD)/mismatch_share/$$0_$$1.log 2>&1; \
 	        echo "$$0: $$(grep "^settle $$1 mismatch" $(BUILD)/mismatch_share/$$0_$$1.log)"'
 
 # ============================================================================

@@ -496,7 +496,7 @@ of s21_settled at every corner, with 0.82 dB to spare at ss_cold.
 
 The replica's share was measured by make mismatch-share, which runs the
 same bench on the merged netlists with the kit's mismatch switched off
-(mm_ok=0) on every device of the blocks left out (benches/mismatch_share.toml,
+(mm_ok=0) on every device of the blocks left out (benches/crossings.toml,
 signoff sim, 20 samples, same seeds):
 
 =======  ===========================  ===========================  ===========================
@@ -515,6 +515,12 @@ part is the random mismatch of MRa, MRb and their rsil loads; the kit's
 model holds no gradient, so the common-centroid array earns nothing in these
 figures. ss_hot rests on code 0, where the trim does not act and the spread
 is the core's and Mb's, and it was not run in this study.
+
+The study first had a configuration of its own; it now shares
+benches/crossings.toml, whose netlist folder make mismatch-share sets. After
+that change the gm_replica-alone view at tt and the ss_hot_bcs crossing were
+run again (signoff sim) and gave the figures above to the digits shown; the
+other views were not run again.
 
 4.3 Run time
 ------------

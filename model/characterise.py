@@ -105,7 +105,6 @@ def cubic_drift_pct(amplitudes, outputs):
     return 100 * ((lower_a3 / lower_a1) / (a3 / a1) - 1)
 
 
-
 def p1db_dbm(powers_dbm, gains_db, small_signal_db):
     """Incident power where the gain first falls 1 dB below small_signal_db.
 

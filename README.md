@@ -37,7 +37,7 @@ Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout 
 | Model S21 against the transistors at 4 GHz | within 0.5 dB | 0.171 dB | ss_cold |
 | Tester's trim check on the pins | no failed step | none failed | tt, ss_hot |
 
-The datasheet gives every row at every corner, the curves, the settled spread, the supply current against code, the model's parameters and the tester's check, each from that run. The crossings of the ranges (make crossings) all meet the rows. The open items, printed by CI from signoff/pending, are the missed NF and IIP3 stretch rows at ss_hot, which gate nothing. The clean-clone CI run of commit 0b25c66 took 7.0 minutes on 8 cores. The Design Notes give the failures met, the attempts at the margin, the crossings, the replica's share of the settled spread and the run time.
+The datasheet gives every row at every corner, the curves, the settled spread, the supply current against code, the model's parameters and the tester's check, each from that run. The crossings of the ranges (make crossings, run outside CI on the merged extracted netlists that commit 0b25c66 builds) all meet the rows. The open items, printed by CI from signoff/pending, are the missed NF and IIP3 stretch rows at ss_hot, which gate nothing. The clean-clone CI run of commit 0b25c66 took 7.0 minutes on 8 cores. The Design Notes give the failures met, the attempts at the margin, the crossings, the replica's share of the settled spread and the run time.
 
 ![S21, S11 and NF at each corner](doc/plots/rf_curves.png)
 
