@@ -65,8 +65,12 @@ typical: all
 # Crossings, outside CI
 # ============================================================================
 
-CROSSINGS := ss_cold_bcs ss_hot_bcs ff_hot_low ff_cold_wcs tt_iref_low tt_iref_high \
-             ff_cold_iref_low ss_hot_iref_high
+# Every corner of benches/crossings.toml but the sign-off corners, which it
+# repeats for the mismatch studies.
+
+SIGNOFF_CORNERS := tt ss_cold ss_hot ff_cold
+CROSSINGS := $(filter-out $(SIGNOFF_CORNERS),$(shell awk '/^\[\[corner\]\]/ {corner = 1; next} \
+                 corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' benches/crossings.toml))
 
 crossings: all
 	@mkdir -p $(BUILD)/crossings

@@ -159,7 +159,7 @@ def held_code(folder, log, vdd):
 
 
 def rf_figures(folder, report=print):
-    """s21_min_db, s11_max_db, nf_max_db and S21 at 4 GHz from the two tables."""
+    """s21_min_db, s21_ripple_db, s11_max_db, nf_max_db and S21 at 4 GHz from the two tables."""
     frequency, s = rfmeas.read_table(Path(folder, "sp.txt"), ["S_1_1", "S_2_1", "S_1_2", "S_2_2"])
     noise_frequency, noise = rfmeas.read_table(Path(folder, "noise.txt"), ["inoise_spectrum"])
     s21 = rfmeas.in_band(frequency, rfmeas.db20(s["S_2_1"]), *BAND)
@@ -167,6 +167,7 @@ def rf_figures(folder, report=print):
     nf = rfmeas.in_band(noise_frequency, rfmeas.noise_figure_db(noise["inoise_spectrum"]), *BAND)
     figures = {
         "s21_min_db": float(s21.min()),
+        "s21_ripple_db": rfmeas.ripple_db(s21),
         "s11_max_db": float(s11.max()),
         "nf_max_db": float(nf.max()),
         "s21_4g_db": rfmeas.value_at(frequency, rfmeas.db20(s["S_2_1"]), 4e9),

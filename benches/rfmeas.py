@@ -88,6 +88,14 @@ def in_band(frequency, values, low, high):
     return values[chosen]
 
 
+def ripple_db(values_db):
+    """Peak-to-peak spread of a curve in dB, highest less lowest."""
+    values_db = np.asarray(values_db, dtype=float)
+    if values_db.size < 2 or not np.all(np.isfinite(values_db)):
+        raise MeasureError("a ripple needs two or more finite points")
+    return float(values_db.max() - values_db.min())
+
+
 def value_at(frequency, values, where):
     """Linear interpolation of a real curve at one frequency inside the sweep."""
     if not frequency.min() <= where <= frequency.max():

@@ -83,6 +83,31 @@ def test_matched_attenuator_reads_its_loss_at_its_temperature(tmp_path, celsius)
     assert 10 ** (figures["nf_max_db"] / 10) == pytest.approx(expected, rel=0.005)
 
 
+def write_band(folder, s21_db):
+    frequency = np.linspace(3.1e9, 4.85e9, len(s21_db))
+    s21 = 10 ** (np.asarray(s21_db) / 20)
+    rows = ["frequency S_1_1 S_1_1 S_2_1 S_2_1 S_1_2 S_1_2 S_2_2 S_2_2"]
+    rows += [f"{f:.9g} 0.1 0 {g:.9g} 0 0.01 0 0.1 0" for f, g in zip(frequency, s21)]
+    Path(folder, "sp.txt").write_text("\n".join(rows) + "\n")
+    rows = ["frequency inoise_spectrum"] + [f"{f:.9g} 1e-9" for f in frequency]
+    Path(folder, "noise.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("s21_db", [[10.0, 11.5, 12.0, 11.0], [12.0, 11.0, 11.5, 10.0]])
+def test_ripple_is_the_band_spread_whichever_edge_is_low(tmp_path, s21_db):
+    write_band(tmp_path, s21_db)
+    figures = rfbench.rf_figures(tmp_path, report=lambda line: None)
+    assert figures["s21_ripple_db"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["s21_min_db"] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_ripple_refuses_one_point_or_a_gap():
+    with pytest.raises(MeasureError):
+        rfmeas.ripple_db([11.0])
+    with pytest.raises(MeasureError):
+        rfmeas.ripple_db([11.0, float("nan"), 12.0])
+
+
 # ============================================================================
 # Loop gain and phase margin
 # ============================================================================
