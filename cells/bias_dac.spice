@@ -68,15 +68,14 @@ xdbit3    vdd      code3_n  obit3    vss  sg13_lv_nmos w=48u  l=0.13u ng=8
 * Output mirror
 * ----------------------------------------------------------------------------
 * The core copies the vbp diode for its follower sink, and xmvcas copies it
-* for vcas, so every copy is drawn from the same unit. At 24 fingers the
-* diode needed about 0.56 V of Vsg at 240 uA at ss_cold, which left the DAC
-* cascodes 0.52 V at 1.08 V. The diode has two fingers fewer than a
-* 24-finger copy, so each copy carries 12/11 I_t. That keeps the band floor
-* at ss_hot, where the search rests on code 0, while the other corners
-* settle a code lower.
+* for vcas, so every copy is drawn from the same unit. The diode's finger
+* count centres the trim range: with 28 fingers each 24-finger copy carries
+* 6/7 I_t, the typical part settles near code 4, code 15 still reaches slow
+* MOS with bcs passives at 1.08 V and -40 C, and the fast, hot, wcs end rests
+* on code 0.
 
-xmvbp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=220u l=1u ng=22
-xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 48/11 I_t into Mb
+xmvbp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=280u l=1u ng=28
+xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 24/7 I_t into Mb
 
 * ----------------------------------------------------------------------------
 * Replica and comparator references
@@ -105,12 +104,12 @@ xmrefp    irefp    pref     vdd      vdd  sg13_lv_pmos w=80u  l=2u ng=8   $ Rref
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
-* vcas is a copy of 12/11 I_t through one finger of M2 on a source resistor. The
+* vcas is a copy of 6/7 I_t through one finger of M2 on a source resistor. The
 * finger runs at M2's current density with M2's source-bulk voltage, so M1's
 * Vds follows the drop across xrcas. An rsil drop at I_t scales as Id/gm of
 * M1 under the trim, which tracks M1's Vdsat.
 
-xmvcas    vcas     vbp      vdd      vdd  sg13_lv_pmos w=240u l=1u ng=24  $ 12/11 I_t
+xmvcas    vcas     vbp      vdd      vdd  sg13_lv_pmos w=240u l=1u ng=24  $ 6/7 I_t
 xmcasn    vcas     vcas     ncas     vss  sg13_lv_nmos w=3.45u l=0.13u ng=1 $ M2's current density
 xrcas     ncas     vss      vss           rsil w=1u l=420u b=0
 

@@ -57,7 +57,7 @@ DEVICES = {
     "xinv3p":   ("pmos",      1.0,  0.13,    1),
     "xinv3n":   ("nmos",      0.5,  0.13,    1),
     # output mirror and references
-    "xmvbp":    ("pmos",    220.0,   1.0,   22),
+    "xmvbp":    ("pmos",    280.0,   1.0,   28),
     "xmvg":     ("pmos",    960.0,   1.0,   96),
     "xmpref":   ("pmos",     40.0,   2.0,    4),
     "xmrefp":   ("pmos",     80.0,   2.0,    8),
