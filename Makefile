@@ -65,17 +65,17 @@ typical: all
 # Crossings, outside CI
 # ============================================================================
 
-# Every corner of benches/crossings.toml but the sign-off corners, which it
+# Every corner of signoff/crossings.toml but the sign-off corners, which it
 # repeats for the mismatch studies.
 
 SIGNOFF_CORNERS := tt ss_cold ss_hot ff_cold
 CROSSINGS := $(filter-out $(SIGNOFF_CORNERS),$(shell awk '/^\[\[corner\]\]/ {corner = 1; next} \
-                 corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' benches/crossings.toml))
+                 corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' signoff/crossings.toml))
 
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@printf '%s\n' $(CROSSINGS) | xargs -P 8 -I NAME sh -c \
-	    'signoff sim benches/crossings.toml lna --corner NAME -j 1 --out $(BUILD)/crossings/NAME \
+	    'signoff sim signoff/crossings.toml lna --corner NAME -j 1 --out $(BUILD)/crossings/NAME \
 	        > $(BUILD)/crossings/NAME.log 2>&1; grep "^lna NAME" $(BUILD)/crossings/NAME.log'
 
 # ============================================================================
@@ -84,7 +84,7 @@ crossings: all
 # The settle bench over 20 samples at tt and ff_cold with mismatch in every
 # block, in gm_replica alone, and in every block but gm_replica. A view
 # switches the kit's mismatch off by mm_ok=0 on each device line of the
-# blocks that it leaves out, and benches/crossings.toml reads its netlists.
+# blocks that it leaves out, and signoff/crossings.toml reads its netlists.
 
 SHARE_VIEWS           := all replica not_replica
 SHARE_OFF_all         :=
@@ -98,7 +98,7 @@ mismatch-share: all
 	            sed -E '/^X/ s/$$/ mm_ok=0/', cat) \
 	        $(BUILD)/merged/$(cell).spice > $(BUILD)/mismatch_share/$(view)/$(cell).spice;))
 	@for view in $(SHARE_VIEWS); do for corner in tt ff_cold; do echo $$view $$corner; done; done | \
-	    xargs -P 6 -L 1 sh -c 'signoff sim benches/crossings.toml settle -D netlists=$(BUILD)/mismatch_share/$$0 \
+	    xargs -P 6 -L 1 sh -c 'signoff sim signoff/crossings.toml settle -D netlists=$(BUILD)/mismatch_share/$$0 \
 	        --corner $$1 --samples 20 -j 1 --out $(BUILD)/mismatch_share/$$0_$$1 \
 	        > $(BUILD)/mismatch_share/$$0_$$1.log 2>&1; \
 	        echo "$$0: $$(grep "^settle $$1 mismatch" $(BUILD)/mismatch_share/$$0_$$1.log)"'

@@ -417,7 +417,7 @@ on code 0 at tt.
 ============
 
 The lna bench is run outside CI at each crossing of the specification's
-ranges (make crossings, which runs `signoff sim benches/crossings.toml lna
+ranges (make crossings, which runs `signoff sim signoff/crossings.toml lna
 --corner NAME`, where every corner's settings are given). The figures below
 are from the merged extracted netlists of every block with the 22-finger vbp
 diode, run at the commit that adopted it. S21 and NF are the worst over 3.1
@@ -496,7 +496,7 @@ of s21_settled at every corner, with 0.82 dB to spare at ss_cold.
 
 The replica's share was measured by make mismatch-share, which runs the
 same bench on the merged netlists with the kit's mismatch switched off
-(mm_ok=0) on every device of the blocks left out (benches/crossings.toml,
+(mm_ok=0) on every device of the blocks left out (signoff/crossings.toml,
 signoff sim, 20 samples, same seeds):
 
 =======  ===========================  ===========================  ===========================
@@ -517,7 +517,7 @@ figures. ss_hot rests on code 0, where the trim does not act and the spread
 is the core's and Mb's, and it was not run in this study.
 
 The study first had a configuration of its own; it now shares
-benches/crossings.toml, whose netlist folder make mismatch-share sets. After
+signoff/crossings.toml, whose netlist folder make mismatch-share sets. After
 that change the gm_replica-alone view at tt and the ss_hot_bcs crossing were
 run again (signoff sim) and gave the figures above to the digits shown; the
 other views were not run again.
