@@ -57,9 +57,11 @@ $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds layout/merge_fingers.py cells/%.s
 # Whole circuit at the typical corner
 # ============================================================================
 
+# Rows with mismatch samples are left out (--samples 0), because signoff sim
+# judges a row at the corner it simulates whatever corners the row names.
+
 typical: all
-	signoff sim signoff/uwb_lna.toml function --corner tt
-	signoff sim signoff/uwb_lna.toml lna --corner tt
+	signoff sim signoff/uwb_lna.toml function lna --corner tt --samples 0
 
 # ============================================================================
 # Crossings, outside CI

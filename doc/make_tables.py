@@ -3,17 +3,20 @@
 # ----------------------------------------------------------------------------
 """Writes the tables of the datasheet's characteristics, between its two
 marker comments, from the spec/values.csv and the lna bench logs that
-`signoff run signoff/uwb_lna.toml` leaves.
+`signoff run signoff/uwb_lna.toml` leaves, and the crossings table of the
+design notes from the logs of `make crossings`.
 
-    python3 doc/make_tables.py RUN CROSSINGS LABEL
+    python3 doc/make_tables.py RUN CROSSINGS LABEL CROSSINGS_LABEL
 
-LABEL names the run in the text (for example "the sign-off run of commit
-1234abc"), and CROSSINGS is the folder of `make crossings`. A row that the
-run did not give at one of its corners fails, as does a missing log.
+LABEL names the sign-off run in the text (for example "the sign-off run of
+commit 1234abc"), CROSSINGS is the folder of `make crossings` and
+CROSSINGS_LABEL names its run. A row that the run did not give at one of its
+corners fails, as does a missing log.
 """
 
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,15 +24,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rfmeas  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-CROSSINGS = ("ss_cold_bcs", "ss_hot_bcs", "ff_hot_low", "ff_cold_wcs", "tt_iref_low", "tt_iref_high",
-             "ff_cold_iref_low", "ss_hot_iref_high")
 TESTER_CORNERS = ("tt", "ss_hot")
+CROSSINGS_CONFIGURATION = ROOT / "signoff" / "crossings.toml"
 
 # figure, heading, digits
 
 HEADROOM = (
     ("code",              "Code",          0),
     ("s21_min_db",        "S21 min (dB)",  2),
+    ("s21_ripple_db",     "Ripple (dB)",   2),
     ("nf_max_db",         "NF max (dB)",   2),
     ("s11_max_db",        "S11 max (dB)",  2),
     ("vds_margin_m1_mv",  "M1 (mV)",       0),
@@ -37,6 +40,16 @@ HEADROOM = (
     ("vds_margin_m3_mv",  "M3 (mV)",       0),
     ("vds_margin_msk_mv", "Msk (mV)",      0),
     ("gm1_rpar",          "gm1 R(Rpar)",   2),
+)
+
+CROSSED = (
+    ("code",              "Code",            0),
+    ("s21_min_db",        "S21 min (dB)",    2),
+    ("s21_4g_db",         "S21 4 GHz (dB)",  2),
+    ("s21_ripple_db",     "Ripple (dB)",     2),
+    ("nf_max_db",         "NF max (dB)",     2),
+    ("s11_max_db",        "S11 max (dB)",    2),
+    ("gm1_rpar",          "gm1 R(Rpar)",     2),
 )
 
 MODEL = (
@@ -78,7 +91,7 @@ ROWS = (
     ("model_agreement", "Model S21 error at 4 GHz (dB)",          "<= 0.5",         3, CORNERS),
     ("s21_typical",     "S21 at 4 GHz, no mismatch (dB)",         "12.8 to 13.2",   2, ("tt",)),
     ("nf_ss_hot_band_edge", "NF at ss_hot, project row (dB)",     "<= 4.5",         2, ("ss_hot",)),
-    ("s21_band_ss_hot_mismatch", "S21 floor at ss_hot, 20 samples (dB)", ">= 11",   2, ("ss_hot",)),
+    ("s21_band_mismatch", "S21 floor, 20 samples (dB)",       ">= 11",          2, CORNERS),
     ("tester_check",    "Failed steps of the tester's check",     "0",              0, ("tt", "ss_hot")),
 )
 
@@ -151,17 +164,33 @@ def headroom(logs):
     return log_table(logs, HEADROOM)
 
 
+def crossing_names(configuration=CROSSINGS_CONFIGURATION):
+    """Corners of the crossings configuration, less the sign-off corners that it repeats."""
+    try:
+        corners = tomllib.loads(Path(configuration).read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"{configuration}: no corners ({error})") from None
+    names = [corner["name"] for corner in corners if corner["name"] not in CORNERS]
+    if not names:
+        raise SystemExit(f"{configuration} has no crossing")
+    return names
+
+
+def crossing_logs(folder, names):
+    return [(name, Path(folder) / name / "spec" / "lna" / name / "command.log") for name in names]
+
+
 def main(argv):
-    if len(argv) != 4:
-        print("usage: make_tables.py RUN CROSSINGS LABEL", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: make_tables.py RUN CROSSINGS LABEL CROSSINGS_LABEL", file=sys.stderr)
         return 2
-    run, crossings, label = Path(argv[1]), Path(argv[2]), argv[3]
+    run, crossings, label, crossings_label = Path(argv[1]), Path(argv[2]), argv[3], argv[4]
     values, netlists = read_values(run / "spec" / "values.csv")
 
     def logs(bench, corners):
         return [(corner, run / "spec" / bench / corner / "command.log") for corner in corners]
 
-    crossed = [(name, crossings / name / "spec" / "lna" / name / "command.log") for name in CROSSINGS]
+    crossed = crossing_logs(crossings, crossing_names())
     blocks = {
         "rows": [
             f"The binding rows below come from {label}. Where a row has mismatch",
@@ -177,7 +206,7 @@ def main(argv):
             "The lna bench of the same run prints, at the settled code of each corner",
             "with no mismatch, the band figures, the margin of Vds over Vdsat of the",
             "core devices and gm1 times R(Rpar). The crossings below the corners are",
-            "the runs of make crossings on the same cells and layouts.",
+            f"{crossings_label}.",
             "",
             *headroom(logs("lna", CORNERS) + crossed),
         ],
@@ -192,11 +221,18 @@ def main(argv):
             *log_table(logs("tester", TESTER_CORNERS), TESTER),
         ],
     }
-    sheet = ROOT / "doc" / "datasheet.rst"
-    document = sheet.read_text()
-    for name, block in blocks.items():
-        document = replace_between(document, name, block)
-    sheet.write_text(document)
+    notes = {
+        "crossings": [
+            f"The lna bench gives the figures below at each crossing, in {crossings_label}.",
+            "",
+            *log_table(crossed, CROSSED),
+        ],
+    }
+    for path, document_blocks in ((ROOT / "doc" / "datasheet.rst", blocks), (ROOT / "doc" / "design_notes.rst", notes)):
+        document = path.read_text()
+        for name, block in document_blocks.items():
+            document = replace_between(document, name, block)
+        path.write_text(document)
     return 0
 
 

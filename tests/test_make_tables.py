@@ -62,7 +62,7 @@ def test_garbled_or_missing_table_fails(name):
 def test_headroom_line_known_answer():
     lines = make_tables.headroom([("ss_cold_bcs", CASES / "lna_logs" / "known.log")])
     row = lines[lines.index("   * - ss_cold_bcs") + 1:]
-    assert row == ["     - 10", "     - 11.59", "     - 2.81", "     - -11.41", "     - 100", "     - 534",
+    assert row == ["     - 10", "     - 11.59", "     - 1.02", "     - 2.81", "     - -11.41", "     - 100", "     - 534",
                    "     - 583", "     - 60", "     - 9.04"]
 
 
@@ -70,6 +70,22 @@ def test_headroom_line_known_answer():
 def test_headroom_short_or_missing_log_fails(name):
     with pytest.raises((SystemExit, make_tables.rfmeas.MeasureError)):
         make_tables.headroom([("tt", CASES / "lna_logs" / name)])
+
+
+def test_crossings_leave_out_the_sign_off_corners():
+    assert make_tables.crossing_names(CASES / "crossings_small.toml") == ["ss_108_cold_bcs", "tt_iref_low"]
+
+
+@pytest.mark.parametrize("name", ["crossings_none.toml", "values_garbled.csv", "no_such_crossings.toml"])
+def test_crossings_without_a_crossing_or_unreadable_fail(name):
+    with pytest.raises(SystemExit):
+        make_tables.crossing_names(CASES / name)
+
+
+def test_crossings_table_known_answer():
+    lines = make_tables.log_table([("tt_132_hot_bcs", CASES / "lna_logs" / "known.log")], make_tables.CROSSED)
+    row = lines[lines.index("   * - tt_132_hot_bcs") + 1:]
+    assert row == ["     - 10", "     - 11.59", "     - 12.58", "     - 1.02", "     - 2.81", "     - -11.41", "     - 9.04"]
 
 
 BEGIN, END = make_tables.markers("rows")

@@ -22,12 +22,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 import rfmeas  # noqa: E402
+from make_tables import crossing_names  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-CROSSINGS = ("ss_cold_bcs", "ss_hot_bcs", "ff_hot_low", "ff_cold_wcs", "tt_iref_low", "tt_iref_high",
-             "ff_cold_iref_low", "ss_hot_iref_high")
 SAMPLES = 20
 
 
@@ -104,12 +104,13 @@ def gm_product(run, crossings, label):
     for corner in CORNERS:
         names.append(corner)
         values.append(figures(run / "spec" / "lna" / corner / "command.log", ["gm1_rpar"])["gm1_rpar"])
-    for crossing in CROSSINGS:
+    crossed = crossing_names()
+    for crossing in crossed:
         names.append(crossing)
         log = crossings / crossing / "spec" / "lna" / crossing / "command.log"
         values.append(figures(log, ["gm1_rpar"])["gm1_rpar"])
-    figure, axis = plt.subplots(figsize=(9, 3.2))
-    colours = ["tab:blue"] * len(CORNERS) + ["tab:orange"] * len(CROSSINGS)
+    figure, axis = plt.subplots(figsize=(12, 3.6))
+    colours = ["tab:blue"] * len(CORNERS) + ["tab:orange"] * len(crossed)
     axis.bar(range(len(names)), values, color=colours)
     axis.set_xticks(range(len(names)), names, rotation=35, ha="right", fontsize=8)
     axis.set_ylabel("gm1 R(Rpar)")
