@@ -3,9 +3,9 @@
 * comparator_trip.sp   Comparator decisions either side of the trip
 * ----------------------------------------------------------------------------
 
-* The threshold is I(ib) - I(ia) = 16 icmp. margin sets the step from it,
+* The threshold is I(ib) - I(ia) = 52 icmp. margin sets the step from it,
 * as a fraction of the threshold.
-.param ia_dc=160u icmp_dc=50u margin=0.02
+.param ia_dc=520u icmp_dc=50u margin=0.02
 
 * ============================================================================
 * Supplies, enable and strobe
@@ -31,11 +31,11 @@ Xdut     ia ib icmp search strobe cmp vdd 0 gm_comparator
 XRtop    vdd    casg   0          rppd          w=0.5u   l=8.65u   b=0
 XRbot    casg   0      0          rppd          w=0.5u   l=14.42u  b=0
 
-XMca     ia     casg   sa    0    sg13_lv_nmos  w=18u    l=0.13u   ng=6
+XMca     ia     casg   sa    0    sg13_lv_nmos  w=60u    l=0.13u   ng=20
 Ia       sa     0      dc {ia_dc}
 Rsa      sa     0      10meg
-XMcb     ib     casg   sb    0    sg13_lv_nmos  w=104u   l=0.13u   ng=26
-Ib       sb     0      dc {ia_dc + 16 * icmp_dc * (1 + margin)}
+XMcb     ib     casg   sb    0    sg13_lv_nmos  w=340u   l=0.13u   ng=85
+Ib       sb     0      dc {ia_dc + 52 * icmp_dc * (1 + margin)}
 Rsb      sb     0      10meg
 XMccmp   icmp   casg   ncmp  0    sg13_lv_nmos  w=248.8u l=1u      ng=16
 Icmp     ncmp   0      dc {icmp_dc}

@@ -18,10 +18,10 @@ Xdut     vg vcas search irefp irefn ia ib vdd 0 gm_replica
 * ============================================================================
 * Bias from copies of bias_dac
 * ============================================================================
-* The reference diode and its copies are bias_dac's without their cascodes,
-* with the 24-finger vbp diode that bias_dac had when the row's schematic
-* references were taken; the row compares the drawn replica with its own
-* schematic on this same bias. The sink onto vbp carries 3 iref.
+* The reference diode and its copies are bias_dac's without their cascodes.
+* The bias is fixed here and does not follow bias_dac, because the row only
+* compares the drawn replica with its own schematic on the same bias. The
+* sink onto vbp carries 3 iref.
 
 XMref    iref   iref   0     0    sg13_lv_nmos  w=240u  l=4u     ng=15
 XMsink   vbp    iref   0     0    sg13_lv_nmos  w=480u  l=4u     ng=30
@@ -49,9 +49,9 @@ XMb      vg     vg     sb    0    sg13_lv_nmos  w=48u   l=0.13u  ng=12
 XRsb     sb     0      0          rsil          w=4u    l=7.52u  b=0
 
 Vmeasa   diode_a  ia   0
-XMpa     diode_a  diode_a  vdd  vdd  sg13_lv_pmos  w=640u  l=1u  ng=64
+XMpa     diode_a  diode_a  vdd  vdd  sg13_lv_pmos  w=2080u  l=1u  ng=104
 Vmeasb   diode_b  ib   0
-XMpb     diode_b  diode_b  vdd  vdd  sg13_lv_pmos  w=640u  l=1u  ng=64
+XMpb     diode_b  diode_b  vdd  vdd  sg13_lv_pmos  w=2080u  l=1u  ng=104
 
 * ============================================================================
 * Operating point

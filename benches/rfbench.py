@@ -393,8 +393,8 @@ CORE_DEVICES = {
 }
 RPAR = ("lse_a", "vdd")
 REPLICA_DEVICES = {
-    "replica_a": (f"{REPLICA}.drain_a", f"{REPLICA}.source_a", f"@n.{REPLICA}.xmra1.nsg13_lv_nmos[vdss]"),
-    "replica_b": (f"{REPLICA}.drain_b", f"{REPLICA}.source_b", f"@n.{REPLICA}.xmrb1.nsg13_lv_nmos[vdss]"),
+    "replica_a": (f"{REPLICA}.drain_a", f"{REPLICA}.source_a1", f"@n.{REPLICA}.xmra1.nsg13_lv_nmos[vdss]"),
+    "replica_b": (f"{REPLICA}.drain_b", f"{REPLICA}.source_b1", f"@n.{REPLICA}.xmrb1.nsg13_lv_nmos[vdss]"),
 }
 REPLICA_GATES = {"replica_a": "irefn", "replica_b": "irefp"}
 
@@ -432,21 +432,22 @@ def print_core_margins(log):
 
 
 def replica_devices():
-    """REPLICA_DEVICES with each Vdsat probe on a finger found by its nets in the netlist that runs.
+    """REPLICA_DEVICES with each probe on a unit found by its nets in the netlist that runs.
 
-    A drawn gm_replica comes back from extraction under new device names, so
-    its fingers are found as the core's are. Outside signoff, with no
-    netlist named, the schematic's names stand.
+    A drawn gm_replica comes back from extraction under new device names,
+    and the units' own source nets under new net names, so a unit is found
+    by its drain and gate and its source net read from its card. Outside
+    signoff, with no netlist named, the schematic's names stand.
     """
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
         return REPLICA_DEVICES
     netlist = Path(path).read_text(errors="replace")
     devices = {}
-    for name, (drain, source, _) in REPLICA_DEVICES.items():
-        nets = (drain.rsplit(".", 1)[1], REPLICA_GATES[name], source.rsplit(".", 1)[1])
-        finger = rfmeas.devices_by_terminals(netlist, "gm_replica", "sg13_lv_nmos", *nets)[0]
-        devices[name] = (drain, source, f"@n.{REPLICA}.{finger.lower()}.nsg13_lv_nmos[vdss]")
+    for name, (drain, _, _) in REPLICA_DEVICES.items():
+        finger, source = rfmeas.devices_by_drain_gate(netlist, "gm_replica", "sg13_lv_nmos",
+                                                      drain.rsplit(".", 1)[1], REPLICA_GATES[name])[0]
+        devices[name] = (drain, f"{REPLICA}.{source}", f"@n.{REPLICA}.{finger.lower()}.nsg13_lv_nmos[vdss]")
     return devices
 
 

@@ -270,6 +270,26 @@ def devices_by_terminals(text, subckt, model, drain, gate, source):
     return names
 
 
+def devices_by_drain_gate(text, subckt, model, drain, gate):
+    """(name, source net) of every instance of model in subckt on this drain and gate.
+
+    For units that each keep a source net of their own, which extraction
+    renames.
+    """
+    drain, gate = drain.lower(), gate.lower()
+    found = []
+    for words in subckt_instances(text, subckt):
+        if words[-1].lower() != model.lower() or len(words) < 5:
+            continue
+        nets = [word.lower() for word in words[1:4]]
+        if nets[1] != gate or drain not in (nets[0], nets[2]) or nets[0] == nets[2]:
+            continue
+        found.append((words[0], words[3] if nets[0] == drain else words[1]))
+    if not found:
+        raise MeasureError(f"no {model} in {subckt} with drain {drain} and gate {gate}")
+    return found
+
+
 def series_chain(text, subckt, model, start, end):
     """Names of the pieces of one resistor of model that runs from net start to net end.
 

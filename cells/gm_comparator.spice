@@ -19,12 +19,14 @@ xoffb     ib        search    vdd       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 * ----------------------------------------------------------------------------
 * Subtraction mirrors
 * ----------------------------------------------------------------------------
-* N = 16. The node sum receives I(MRb) / N and loses I(MRa) / N and a x iref.
+* N = 52, the replica's fingers a side. The node sum receives I(MRb) / N and
+* loses I(MRa) / N and a x iref. The diodes carry about 1.3 uA/um at the
+* trip, which keeps their Vsg low enough for the replica cascodes at 1.08 V.
 
-xmpb      ib        ib        vdd       vdd  sg13_lv_pmos w=640u l=1u ng=64  $ up to 1 mA
-xmpbo     sum       ib        vdd       vdd  sg13_lv_pmos w=40u  l=1u ng=4
-xmpa      ia        ia        vdd       vdd  sg13_lv_pmos w=640u l=1u ng=64
-xmpao     mirror_a  ia        vdd       vdd  sg13_lv_pmos w=40u  l=1u ng=4
+xmpb      ib        ib        vdd       vdd  sg13_lv_pmos w=2080u l=1u ng=104 $ 2.7 mA at the trip
+xmpbo     sum       ib        vdd       vdd  sg13_lv_pmos w=40u   l=1u ng=2
+xmpa      ia        ia        vdd       vdd  sg13_lv_pmos w=2080u l=1u ng=104
+xmpao     mirror_a  ia        vdd       vdd  sg13_lv_pmos w=40u   l=1u ng=2
 
 xmna      mirror_a  mirror_a  vss       vss  sg13_lv_nmos w=8u   l=8u ng=1
 xmnao     sum       mirror_a  vss       vss  sg13_lv_nmos w=8u   l=8u ng=1

@@ -281,8 +281,9 @@ class Routes:
         steps = int((high - low) / 0.05) + 1
         candidates = sorted((low + index * 0.05 for index in range(steps)),
                             key=lambda x: abs(x - prefer))
+        # A candidate off the grid can pass here and then meet a riser once snapped.
         for x in candidates:
-            if self.clear(net, x, y0, y1):
+            if self.clear(net, x, y0, y1) and self.clear(net, snap(x), y0, y1):
                 return self.drop(net, snap(x), *stops)
         raise RuntimeError(f"no room for a {net} riser between x = {low:.2f} and {high:.2f}")
 

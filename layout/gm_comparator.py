@@ -23,10 +23,10 @@ DEVICES = {
     "xoffa":     ("pmos",    1.0,   0.13,   1),
     "xoffb":     ("pmos",    1.0,   0.13,   1),
     # subtraction mirrors
-    "xmpb":      ("pmos",  640.0,   1.0,   64),
-    "xmpbo":     ("pmos",   40.0,   1.0,    4),
-    "xmpa":      ("pmos",  640.0,   1.0,   64),
-    "xmpao":     ("pmos",   40.0,   1.0,    4),
+    "xmpb":      ("pmos", 2080.0,   1.0,  104),
+    "xmpbo":     ("pmos",   40.0,   1.0,    2),
+    "xmpa":      ("pmos", 2080.0,   1.0,  104),
+    "xmpao":     ("pmos",   40.0,   1.0,    2),
     "xmna":      ("nmos",    8.0,   8.0,    1),
     "xmnao":     ("nmos",    8.0,   8.0,    1),
     "xswref":    ("nmos",    4.0,   0.13,   1),
@@ -109,9 +109,13 @@ def small_n(routes, name, x, drain, gate_net, source, outside=False):
     return device
 
 
-def small_p(routes, name, x, y, tap_y, drain, gate_net):
-    """A small pMOS with its source on vdd, railed up to the tap strip."""
-    device = Mos(name, x, y)
+def small_p(routes, name, x, tap_y, drain, gate_net):
+    """A small pMOS with its source on vdd, just under the tap strip.
+
+    The tap strip sits over the tall mirrors, so a small device at the
+    channel side of the row would stand over 20 um from it (LU.a).
+    """
+    device = Mos(name, x, tap_y - 1.5 - DEVICES[name][1])
     device.rail(device.sources(), tap_y + 0.5)
     terminal(routes, device, drain, device.drains(), 0.5, (0.0, 0.8))
     gate(routes, device, gate_net)
@@ -172,11 +176,10 @@ def draw_n_row(routes, x_latch):
 # ============================================================================
 # pMOS mirrors
 # ============================================================================
-# Each mirror is one PCell: the diode's 64 fingers and the output's 4 share
+# Each mirror is one PCell: the diode's 104 fingers and the output's 2 share
 # their vdd columns, with a dummy finger tied to vdd at each end. Each drain
-# column serves two fingers. The output's columns are spread evenly, for 4
-# fingers at mirrored places a quarter of the way in from each end (8 and 25
-# of 34), so both devices share one centroid.
+# column serves two fingers. The output's columns are spread evenly, so that
+# both devices share one centroid. Its two fingers take the middle column.
 
 
 def output_columns(output, drains):
@@ -192,8 +195,8 @@ def draw_p_mirror(routes, x, y, tap_y, diode, output, net, out_net):
     device.rail(sources, tap_y + 0.5)
     outputs = [drains[index] for index in output_columns(output, len(drains))]
     diodes = [column for column in drains if column not in outputs]
-    terminal(routes, device, net, diodes, 0.25, (0.0, 0.0), prefer=device.middle)
     terminal(routes, device, out_net, outputs, 0.55, (0.0, 0.0), prefer=device.middle)
+    terminal(routes, device, net, diodes, 0.25, (0.0, 0.0), prefer=device.middle)
     gate(routes, device, net, prefer=device.middle - 3.0)
     gate(routes, device, net, prefer=device.x + 4.0)
     gate(routes, device, net, prefer=device.right - 4.0)
@@ -205,30 +208,35 @@ def draw_p_mirror(routes, x, y, tap_y, diode, output, net, out_net):
 # ============================================================================
 
 def draw_p_row(routes, y):
-    tap_y = y + 10.0 + 1.2
+    tap_y = y + DEVICES["xmpb"][1] / DEVICES["xmpb"][3] + 1.2
     x = EDGE + 1.5 + SLOT / 2
-    small_p(routes, "xinvp", x, y, tap_y, "search_n", "search")
-    small_p(routes, "xoffa", x + SLOT, y, tap_y, "ia", "search")
-    small_p(routes, "xoffb", x + 2 * SLOT, y, tap_y, "ib", "search")
+    small_p(routes, "xinvp", x, tap_y, "search_n", "search")
+    small_p(routes, "xoffa", x + SLOT, tap_y, "ia", "search")
+    small_p(routes, "xoffb", x + 2 * SLOT, tap_y, "ib", "search")
     x = draw_p_mirror(routes, x + 3 * SLOT, y, tap_y, "xmpa", "xmpao", "ia", "mirror_a") + 2.0
     x = draw_p_mirror(routes, x, y, tap_y, "xmpb", "xmpbo", "ib", "sum") + 2.0
     x_latch = x
-    small_p(routes, "xpre1p", x, y, tap_y, "pre", "sum")
-    small_p(routes, "xpre2p", x + SLOT, y, tap_y, "pre_n", "pre")
+    small_p(routes, "xpre1p", x, tap_y, "pre", "sum")
+    small_p(routes, "xpre2p", x + SLOT, tap_y, "pre_n", "pre")
     x += 2 * SLOT
     for index, (name, drain, gate_net) in enumerate([
             ("xrstp", "latch", "strobe"), ("xlatp", "latch", "latch_n"),
             ("xlatpn", "latch_n", "latch"), ("xrstn", "latch_n", "strobe")]):
-        small_p(routes, name, x + index * SLOT, y, tap_y, drain, gate_net)
-    small_p(routes, "xoutp", x + 4 * SLOT, y, tap_y, "cmp", "latch_n")
+        small_p(routes, name, x + index * SLOT, tap_y, drain, gate_net)
+    small_p(routes, "xoutp", x + 4 * SLOT, tap_y, "cmp", "latch_n")
     right = x + 5 * SLOT
 
-    # well and tap strip
+    # well and tap strips
+    # The mirrors' fingers are 20 um, so a strip on each side keeps every
+    # part of them within 20 um of a tie (LU.a).
     left = EDGE + 1.0
+    low_y = y - 2.3
     ntap_strip(left, right, tap_y)
-    box("NWell", left - 0.6, y - 0.9, right + 0.6, tap_y + 1.6)
+    ntap_strip(left, right, low_y)
+    box("NWell", left - 0.6, low_y - 0.6, right + 0.6, tap_y + 1.6)
     for prefer in (left + 1.0, (left + right) / 2, right - 1.0):
         routes.place("vdd", (left + 0.4, right - 0.4), [(tap_y + 0.5, "Metal1")], prefer)
+        routes.place("vdd", (left + 0.4, right - 0.4), [(low_y + 0.5, "Metal1")], prefer)
     return right + 0.6, tap_y + 1.6, x_latch
 
 
@@ -239,7 +247,7 @@ def draw_p_row(routes, y):
 def build():
     draw.start("gm_comparator", DEVICES)
     routes = Routes(CHANNEL_Y, NETS, PORTS)
-    p_right, p_top, x_latch = draw_p_row(routes, routes.top + 2.0)
+    p_right, p_top, x_latch = draw_p_row(routes, routes.top + 4.0)
     n_right = draw_n_row(routes, x_latch)
     width = max(n_right, p_right) + 1.0 + EDGE
     height = p_top + 1.5 + EDGE

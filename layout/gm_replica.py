@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import draw
-from draw import Mos, Routes, box, contacts, hbar, ntap_strip, pcell, port, ring, snap, terminal, via
+from draw import Mos, Routes, box, contacts, hbar, ntap_strip, pcell, port, ring, snap, terminal, vbar, via
 
 # ============================================================================
 # Device sizes (cells/gm_replica.spice)
@@ -27,22 +27,22 @@ DEVICES = {
     # split Rref, eight stripes a half
     "xrrefb":   ("rsil",    1.0,  162.92,  8),
     "xrrefa":   ("rsil",    1.0,  162.92,  8),
-    # replica pair, one entry for each of the eight units a side
+    # replica pair, one entry for each of the 26 units a side
     "xmra":     ("nmos",    8.0,   0.13,   2),
     "xmrb":     ("nmos",    8.0,   0.13,   2),
-    # source resistors
-    "xrsa":     ("rsil",    8.0,  11.91,   1),
-    "xrsb":     ("rsil",    8.0,  11.91,   1),
+    # source resistors, one a unit
+    "xrsa":     ("rsil",    1.0,  12.13,   1),
+    "xrsb":     ("rsil",    1.0,  12.13,   1),
     # cascodes
-    "xmca":     ("nmos",   18.0,   0.13,   6),
-    "xmcb":     ("nmos",  104.0,   0.13,  26),
+    "xmca":     ("nmos",   60.0,   0.13,  20),
+    "xmcb":     ("nmos",  340.0,   0.13,  85),
 }
 
 PORTS = ["vg", "vcas", "search", "irefp", "irefn", "ia", "ib", "vdd", "vss"]
 
 # Metal4 tracks of the channel, bottom up
 NETS = ["drain_a", "drain_b", "ia", "ib", "cas_gate", "search", "search_n",
-        "vcas", "source_a", "source_b", "irefn", "irefp", "vg", "vdd"]
+        "vcas", "irefn", "irefp", "vg", "vdd"]
 
 # ============================================================================
 # Routing helpers
@@ -57,28 +57,32 @@ def gate(routes, device, net, prefer=None):
 # Floorplan
 # ============================================================================
 # One nMOS row under the channel and one row of pMOS and resistors over it.
-# From the left: the enable logic, MCa, the replica array and MCb.
+# From the left: the enable logic, MCa, the replica array and MCb. The
+# source resistors of the array stand in a row of their own under it.
 
 EDGE        = 1.0
-NMOS_Y      = 3.0
+TAP_Y       = 0.5
+RESISTOR_Y  = 2.6
+NMOS_Y      = RESISTOR_Y + DEVICES["xrsa"][2] + 1.6
 CHANNEL_Y   = NMOS_Y + 4.0 + 3.4
 UNIT_PITCH  = 2.0
-TAP_Y       = 0.5
 
 # ============================================================================
 # Replica array
 # ============================================================================
-# ABBA four times, so both sides share one centroid, with a shorted dummy at
-# each end. Sources and drains run on Metal2 inside the fingers and the two
-# gate lines over the gate bars. Each line rises to the channel at both ends
-# of the array, at mirrored places, so the two sides see the same wiring.
+# ABBA 13 times, so both sides share one centroid, with a shorted dummy at
+# each end. Each unit's source resistor stands straight under it, its vss
+# head on the ring, so no source current shares a wire with another unit.
+# Drains run on Metal2 inside the fingers and the two gate lines over the
+# gate bars. Each line rises to the channel at both ends of the array, at
+# mirrored places, so the two sides see the same wiring.
 
-PATTERN = "ABBAABBAABBAABBA"
+PATTERN = "ABBA" * 13
 ARRAY_NETS = {
-    "A": dict(source="source_a", drain="drain_a", gate="irefn"),
-    "B": dict(source="source_b", drain="drain_b", gate="irefp"),
+    "A": dict(drain="drain_a", gate="irefn", resistor="xrsa"),
+    "B": dict(drain="drain_b", gate="irefp", resistor="xrsb"),
 }
-ARRAY_LINES = [("source_a", 0.85), ("source_b", 0.65), ("drain_a", 0.35), ("drain_b", 0.15)]
+DRAIN_LINES = [("drain_a", 0.3), ("drain_b", 0.7)]
 
 
 def draw_dummy(x):
@@ -91,34 +95,42 @@ def draw_dummy(x):
     return dummy
 
 
+def draw_unit(side, x):
+    """One unit with its source resistor under it."""
+    nets = ARRAY_NETS[side]
+    unit = Mos("xmra" if side == "A" else "xmrb", x, NMOS_Y)
+
+    # sources joined under the diffusion, down to the resistor's upper head
+    (low, high), _ = resistor(nets["resistor"], unit.cols[1] - 0.5, RESISTOR_Y)
+    join = NMOS_Y - 0.5
+    sources = unit.sources()
+    unit.extend(sources, join)
+    hbar("Metal1", sources[0] - 0.08, sources[-1] + 0.08, join, 0.3)
+    vbar("Metal1", high[0], high[1], join, 0.3)
+    vbar("Metal1", low[0], TAP_Y, low[1], 0.3)
+
+    for column in unit.drains():
+        via(column, unit.at(dict(DRAIN_LINES)[nets["drain"]]), "Metal1", "Metal2")
+    return unit
+
+
 def draw_array(routes, x_start):
     """Array from x_start; returns its right end."""
-    riser_room = 0.8 * (len(ARRAY_LINES) + 2) + 0.6
+    riser_room = 0.8 * (len(DRAIN_LINES) + 4) + 0.6
     x = x_start + riser_room
     draw_dummy(x)
-    units = []
-    for index, side in enumerate(PATTERN, start=1):
-        unit = Mos("xmra" if side == "A" else "xmrb", x + index * UNIT_PITCH, NMOS_Y)
-        units.append((side, unit))
+    units = [(side, draw_unit(side, x + index * UNIT_PITCH)) for index, side in enumerate(PATTERN, start=1)]
     x_end = x + (len(PATTERN) + 1) * UNIT_PITCH
     draw_dummy(x_end)
     x_last = x_end + 1.32 + riser_room
 
-    # lines across the fingers and over the gate bars
+    # gate lines over the gate bars
     gate_lines = {"irefn": NMOS_Y + 4.0 + 1.2, "irefp": NMOS_Y + 4.0 + 2.0}
     for side, unit in units:
-        nets = ARRAY_NETS[side]
-        for net, fraction in ARRAY_LINES:
-            if net == nets["source"]:
-                for column in unit.sources():
-                    via(column, unit.at(fraction), "Metal1", "Metal2")
-            elif net == nets["drain"]:
-                for column in unit.drains():
-                    via(column, unit.at(fraction), "Metal1", "Metal2")
-        y_gate = gate_lines[nets["gate"]]
+        y_gate = gate_lines[ARRAY_NETS[side]["gate"]]
         box("Metal1", unit.middle - 0.13, unit.bar, unit.middle + 0.13, y_gate)
         via(unit.middle, y_gate, "Metal1", "Metal2")
-    lines = [(net, units[0][1].at(fraction)) for net, fraction in ARRAY_LINES]
+    lines = [(net, units[0][1].at(fraction)) for net, fraction in DRAIN_LINES]
     lines += list(gate_lines.items())
     for _, y in lines:
         hbar("Metal2", x_start + 0.4, x_last - 0.4, y, 0.4)
@@ -207,7 +219,7 @@ def resistor(name, x, y):
     return heads, last + w
 
 
-def draw_resistors(routes, x, y, height):
+def draw_rref(routes, x, y):
     # split Rref, vg where the two chains meet
     (irefp, vg_b), right = resistor("xrrefb", x, y)
     (vg_a, irefn), right = resistor("xrrefa", right + 1.5, y)
@@ -215,13 +227,6 @@ def draw_resistors(routes, x, y, height):
     routes.place("irefp", (irefp[0] - 0.3, irefp[0] + 0.3), [(irefp[1], "Metal1")])
     routes.place("irefn", (irefn[0] - 0.3, irefn[0] + 0.3), [(irefn[1], "Metal1")])
     routes.place("vg", (vg_b[0], vg_a[0]), [(vg_b[1], "Metal1")])
-
-    # source resistors, vss heads tied to the ring
-    for name, net in (("xrsa", "source_a"), ("xrsb", "source_b")):
-        x = right + 3.0
-        (low, high), right = resistor(name, x, y)
-        routes.place(net, (low[0] - 3.5, low[0] + 3.5), [(low[1], "Metal1")])
-        box("Metal1", x + 0.02, high[1], x + DEVICES[name][1] - 0.02, height - 0.5)
 
 
 # ============================================================================
@@ -244,7 +249,7 @@ def build():
     x_rref = draw_logic_p(routes, EDGE + 1.0, y_top) + 2.0
     resistor_y = y_top + 0.5
     height = resistor_y + DEVICES["xrrefa"][2] / DEVICES["xrrefa"][3] + 0.4 + 2.0 + EDGE
-    draw_resistors(routes, x_rref, resistor_y, height)
+    draw_rref(routes, x_rref, resistor_y)
 
     routes.draw()
     ring(width, height)

@@ -289,10 +289,10 @@ def test_replica_probes_follow_the_netlist_that_runs(tmp_path, monkeypatch):
     netlist.write_text("\n".join([
         ".subckt gm_replica vg vcas search irefp irefn ia ib vdd vss",
         "X3 vss vss vss vss sg13_lv_nmos w=4u l=0.13u",
-        "X7 source_b irefp drain_b vss sg13_lv_nmos ad=1p w=4u l=0.13u",
-        "X9 drain_a irefn source_a vss sg13_lv_nmos ad=1p w=4u",
+        "X7 source_b1 irefp drain_b vss sg13_lv_nmos ad=1p w=4u l=0.13u",
+        "X9 drain_a irefn source_a1 vss sg13_lv_nmos ad=1p w=4u",
         "+ l=0.13u",
-        "X12 drain_a irefn source_a vss sg13_lv_nmos ad=1p w=4u l=0.13u",
+        "X12 drain_a irefn source_a1 vss sg13_lv_nmos ad=1p w=4u l=0.13u",
         ".ends gm_replica", ""]))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     devices = rfbench.replica_devices()
