@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout merged typical crossings mismatch-share test signoff pytest plots clean
+.PHONY: all logic layout merged typical crossings mismatch-share replica-reference test signoff pytest plots clean
 
 # ============================================================================
 # Build
@@ -102,6 +102,16 @@ mismatch-share: all
 	        --corner $$1 --samples 20 -j 1 --out $(BUILD)/mismatch_share/$$0_$$1 \
 	        > $(BUILD)/mismatch_share/$$0_$$1.log 2>&1; \
 	        echo "$$0: $$(grep "^settle $$1 mismatch" $(BUILD)/mismatch_share/$$0_$$1.log)"'
+
+# ============================================================================
+# Schematic references of the replica row
+# ============================================================================
+# benches/replica_reference.txt is committed and holds fingerprints of the
+# files that it came from, so the replica row fails until this target is run
+# again after either of them changes.
+
+replica-reference:
+	python3 benches/replica_reference.py
 
 # ============================================================================
 # Model parameters

@@ -305,6 +305,22 @@ def test_replica_probes_follow_the_netlist_that_runs(tmp_path, monkeypatch):
         rfbench.replica_devices()
 
 
+def test_replica_units_keep_their_renamed_source_nets():
+    netlist = "\n".join([
+        ".subckt gm_replica vg vcas search irefp irefn ia ib vdd vss",
+        "X1 drain_b cas_gate ib vss sg13_lv_nmos w=4u l=0.13u m=85",
+        "X4 net_37_51 irefp drain_b vss sg13_lv_nmos w=4u l=0.13u m=2",
+        "X5 drain_a irefn net_31_51 vss sg13_lv_nmos w=4u l=0.13u m=2",
+        "X6 drain_a irefn drain_a vss sg13_lv_nmos w=4u l=0.13u m=2",
+        ".ends gm_replica", ""])
+    assert rfmeas.devices_by_drain_gate(netlist, "gm_replica", "sg13_lv_nmos", "drain_a", "irefn") == [("X5", "net_31_51")]
+    assert rfmeas.devices_by_drain_gate(netlist, "gm_replica", "sg13_lv_nmos", "drain_b", "irefp") == [("X4", "net_37_51")]
+    with pytest.raises(MeasureError):
+        rfmeas.devices_by_drain_gate(netlist, "gm_replica", "sg13_lv_nmos", "drain_b", "irefn")
+    with pytest.raises(MeasureError):
+        rfmeas.devices_by_drain_gate(netlist, "gm_replica", "sg13_lv_pmos", "drain_a", "irefn")
+
+
 def test_core_margins_must_all_be_printed(capsys):
     lines = ["vds_margin_m1_mv = 1.7e+02", "vds_margin_m2_mv = 6.1e+02", "vds_margin_m3_mv = 4.5e+02",
              "vds_margin_msk_mv = 1.2e+02", "gm1_rpar = 8.6e+00"]
@@ -377,35 +393,97 @@ def replica_log(side_a, side_b, difference=None):
                       f"replica_diff_ua = {difference:.10e}", ""])
 
 
+REFERENCE_ROOT = CASES / "replica_reference"
+
+
+def reference_copy(tmp_path):
+    """A writable copy of the case root, sources and reference file."""
+    root = tmp_path / "root"
+    for source in rfmeas.REPLICA_SOURCES + (rfmeas.REPLICA_REFERENCE,):
+        Path(root, source).parent.mkdir(parents=True, exist_ok=True)
+        Path(root, source).write_bytes(Path(REFERENCE_ROOT, source).read_bytes())
+    return root
+
+
+def test_replica_reference_known_answer():
+    references = rfmeas.read_replica_reference(REFERENCE_ROOT / rfmeas.REPLICA_REFERENCE, REFERENCE_ROOT)
+    assert references == {"tt": pytest.approx(2500.0, abs=1e-9), "ss_hot": pytest.approx(2750.0, abs=1e-9)}
+    text = (REFERENCE_ROOT / rfmeas.REPLICA_REFERENCE).read_text()
+    assert text.splitlines()[0] == rfmeas.REPLICA_HEADER
+    assert "make replica-reference" in rfmeas.REPLICA_HEADER
+
+
 def test_replica_error_known_answer_and_sign():
-    reference = rfmeas.REPLICA_SCHEMATIC_UA["tt"]
-    assert rfmeas.replica_error(1.02 * reference, "tt") == pytest.approx(2.0, abs=1e-9)
-    assert rfmeas.replica_error(0.5 * reference, "tt") == pytest.approx(-50.0, abs=1e-9)
-    with pytest.raises(MeasureError):
-        rfmeas.replica_error(reference, "nokit_corner")
+    references = {"tt": 2500.0, "ss_hot": 2750.0}
+    assert rfmeas.replica_error(2550.0, "tt", references) == pytest.approx(2.0, abs=1e-9)
+    assert rfmeas.replica_error(1250.0, "tt", references) == pytest.approx(-50.0, abs=1e-9)
+    assert rfmeas.replica_error(-2500.0, "tt", references) == pytest.approx(-200.0, abs=1e-9)
+    assert rfmeas.replica_error(2750.0, "ss_hot", references) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_replica_reads_its_corner_and_both_sides(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
-    reference = rfmeas.REPLICA_SCHEMATIC_UA["ss_hot"]
-    (tmp_path / "run.log").write_text(replica_log(200.0, 200.0 + 0.99 * reference))
-    rfmeas.replica(tmp_path)
+    (tmp_path / "run.log").write_text(replica_log(600.0, 600.0 + 0.99 * 2750.0))
+    rfmeas.replica(tmp_path, REFERENCE_ROOT)
     assert capsys.readouterr().out == "replica_diff_error_pct = -1\n"
-    (tmp_path / "run.log").write_text(replica_log(200.0 + 0.99 * reference, 200.0, 0.99 * reference))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    rfmeas.replica(tmp_path, REFERENCE_ROOT)
+    assert capsys.readouterr().out == "replica_diff_error_pct = 8.9\n"
+    (tmp_path / "run.log").write_text(replica_log(600.0 + 0.99 * 2750.0, 600.0, 0.99 * 2750.0))
     with pytest.raises(MeasureError):
-        rfmeas.replica(tmp_path)
+        rfmeas.replica(tmp_path, REFERENCE_ROOT)
+
+
+def test_replica_fails_on_a_corner_the_reference_lacks(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
+    (tmp_path / "run.log").write_text(replica_log(600.0, 3100.0))
+    with pytest.raises(MeasureError, match="make replica-reference"):
+        rfmeas.replica(tmp_path, REFERENCE_ROOT)
+
+
+def test_replica_reference_stale(tmp_path):
+    for source in rfmeas.REPLICA_SOURCES:
+        root = reference_copy(tmp_path / source.replace("/", "_"))
+        rfmeas.read_replica_reference(root / rfmeas.REPLICA_REFERENCE, root)
+        with Path(root, source).open("a") as handle:
+            handle.write("* one more line\n")
+        with pytest.raises(MeasureError, match="stale.*make replica-reference"):
+            rfmeas.read_replica_reference(root / rfmeas.REPLICA_REFERENCE, root)
+
+
+def test_replica_reference_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    root = reference_copy(tmp_path)
+    (root / rfmeas.REPLICA_REFERENCE).unlink()
+    (tmp_path / "run.log").write_text(replica_log(600.0, 3100.0))
+    with pytest.raises(MeasureError, match="missing.*make replica-reference"):
+        rfmeas.replica(tmp_path, root)
+
+
+@pytest.mark.parametrize("case", ["no_header.txt", "bad_number.txt", "extra_word.txt", "unknown_line.txt",
+                                  "repeated.txt", "negative.txt", "no_fingerprint.txt", "no_corner.txt"])
+def test_replica_reference_garbled(case):
+    with pytest.raises(MeasureError, match="make replica-reference"):
+        rfmeas.read_replica_reference(REFERENCE_ROOT / case, REFERENCE_ROOT)
+
+
+def test_replica_reference_writer_refuses_a_wrong_difference():
+    with pytest.raises(MeasureError):
+        rfmeas.replica_reference_text({"tt": -2500.0}, REFERENCE_ROOT)
+    with pytest.raises(MeasureError):
+        rfmeas.replica_reference_text({"tt": math.nan}, REFERENCE_ROOT)
 
 
 def test_replica_refuses_a_missing_or_garbled_log(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(MeasureError):
-        rfmeas.replica(tmp_path)
-    (tmp_path / "run.log").write_text(replica_log(200.0, 1200.0).replace("replica_b_ua = ", "replica_b_ua = x"))
+        rfmeas.replica(tmp_path, REFERENCE_ROOT)
+    (tmp_path / "run.log").write_text(replica_log(600.0, 3100.0).replace("replica_b_ua = ", "replica_b_ua = x"))
     with pytest.raises(MeasureError):
-        rfmeas.replica(tmp_path)
-    (tmp_path / "run.log").write_text(replica_log(200.0, 1200.0) + "replica_a_ua = 2.0e+02\n")
+        rfmeas.replica(tmp_path, REFERENCE_ROOT)
+    (tmp_path / "run.log").write_text(replica_log(600.0, 3100.0) + "replica_a_ua = 6.0e+02\n")
     with pytest.raises(MeasureError):
-        rfmeas.replica(tmp_path)
+        rfmeas.replica(tmp_path, REFERENCE_ROOT)
 
 
 def test_trip_decisions_count_each_side():

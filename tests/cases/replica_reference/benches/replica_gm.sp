@@ -1,0 +1,2 @@
+* stand-in replica bench
+.end

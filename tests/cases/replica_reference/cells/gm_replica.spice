@@ -1,0 +1,3 @@
+* stand-in replica schematic
+.subckt gm_replica a b
+.ends
