@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import rfbench  # noqa: E402
 import rfmeas  # noqa: E402
+import replica_reference  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -472,6 +473,14 @@ def test_replica_reference_writer_refuses_a_wrong_difference():
         rfmeas.replica_reference_text({"tt": -2500.0}, REFERENCE_ROOT)
     with pytest.raises(MeasureError):
         rfmeas.replica_reference_text({"tt": math.nan}, REFERENCE_ROOT)
+
+
+def test_replica_reference_reads_the_configuration_corners(monkeypatch):
+    monkeypatch.setattr(replica_reference, "ROOT", REFERENCE_ROOT)
+    assert replica_reference.corners("corners.toml") == ["tt", "ss_hot"]
+    for case in ("corners_repeated.toml", "corners_garbled.toml", "no_such.toml"):
+        with pytest.raises(MeasureError):
+            replica_reference.corners(case)
 
 
 def test_replica_refuses_a_missing_or_garbled_log(tmp_path, monkeypatch):

@@ -58,3 +58,6 @@ garbled = {
 }
 for name, text in garbled.items():
     (root / name).write_text(text)
+(root / "corners.toml").write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "ss_hot"\n')
+(root / "corners_repeated.toml").write_text('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "tt"\n')
+(root / "corners_garbled.toml").write_text('[[corner]]\nname = tt\n')
