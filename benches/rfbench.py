@@ -265,22 +265,25 @@ def function(env):
 # ============================================================================
 # Model bench
 # ============================================================================
-# Codes 0, 8 and 15 give the gain and noise laws. At the settled code a low
-# power sweep gives the cubic term and a high one the 1 dB compression point.
-# The SystemVerilog model then predicts S21 at the settled code, which the
-# transistors give directly.
+# After one search, S21 at 4 GHz at every code, NF at the fit codes 0, 8 and
+# 15, and a low power sweep at each fit code and at code 4, which the laws
+# leave out. A high sweep at the settled code gives the 1 dB compression
+# point. The SystemVerilog model then gives S21 at every code and IIP3 at
+# code 4 and at the settled code, against the transistors.
 
 # Every transient runs on the same fixed 2 ps grid, so the integration's own
-# gain error is common to all points and drops out of the ratios. The cubic
-# sweep is read from 2 ns on, because the bias shift that the tone rectifies
-# settles slowly and would otherwise add to a3.
+# gain error is common to the points of a sweep and drops out of a3/a1. The
+# cubic sweep is read from 2 ns on, because the bias shift that the tone
+# rectifies settles slowly and would otherwise add to a3.
 
-CUBIC_DBM             = (-42, -38, -34, -30)
+CUBIC_DBM             = (-42, -36, -30)
 COMPRESSION_DBM       = (-24, -20, -16, -12, -8)
-CUBIC_WINDOW_NS       = (2.0, 4.0)
+CUBIC_WINDOW_NS       = (2.0, 3.0)
 COMPRESSION_WINDOW_NS = (1.5, 3.0)
 STEP_PS               = 2
 CUBIC_DRIFT_LIMIT_PCT = 10
+CHECK_CODE            = 4
+CODES                 = range(16)
 
 
 def sweep_cards(prefix, powers_dbm, window_ns):
@@ -302,22 +305,50 @@ def sweep_gains(folder, prefix, powers_dbm, window_ns):
     return np.array(amplitudes), np.array(outputs)
 
 
+def model_cards():
+    """S21 at every code, NF at the fit codes, then the power sweeps, all after the search."""
+    cards = ["alterparam tone = 0"]
+    for code in CODES:
+        cards += [f"alterparam code_hold = {code}", "reset", "sp lin 3 3.99g 4.01g", f"wrdata model_sp_{code}.txt S_2_1"]
+        if code in characterise.FIT_CODES:
+            cards += ["noise v(rf_out) Vport1 lin 3 3.99g 4.01g", "setplot previous",
+                      f"wrdata model_noise_{code}.txt inoise_spectrum"]
+    for code in sorted({*characterise.FIT_CODES, CHECK_CODE}):
+        cards += [f"alterparam code_hold = {code}"]
+        cards += sweep_cards(f"model_cubic_{code}", CUBIC_DBM, CUBIC_WINDOW_NS)
+    cards += ["alterparam code_hold = $settled"]
+    cards += sweep_cards("model_compression", COMPRESSION_DBM, COMPRESSION_WINDOW_NS)
+    return cards
+
+
+def swept_cubic(folder, code):
+    """a3/a1 of the low sweep at one code, and its change without the top point."""
+    amplitudes, outputs = sweep_gains(folder, f"model_cubic_{code}", CUBIC_DBM, CUBIC_WINDOW_NS)
+    a1, a3 = characterise.fit_cubic(amplitudes, outputs)
+    drift = characterise.cubic_drift_pct(amplitudes, outputs)
+    if abs(drift) > CUBIC_DRIFT_LIMIT_PCT:
+        raise MeasureError(f"a3/a1 at code {code} moves {drift:.3g}% without the sweep's top point, "
+                           "so the cubic law does not hold there")
+    return a3 / a1, drift
+
+
+def largest_error(model_db, transistor_db):
+    """Largest abs(model - transistor) over the codes of both, and its code."""
+    if sorted(model_db) != sorted(transistor_db) or not model_db:
+        raise MeasureError("the model and the transistors are compared at different codes")
+    code = max(sorted(model_db), key=lambda each: abs(model_db[each] - transistor_db[each]))
+    return abs(model_db[code] - transistor_db[code]), code
+
+
 def model(env):
     folder, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
-    lines = deck_head("model bench: laws at codes 0, 8 and 15, power sweeps", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    lines = deck_head("model bench: S21 at every code, laws at codes 0, 8 and 15, power sweeps",
+                      env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     lines += [".param tone=0",
               f"Vport1 rf_in  0 dc 0 ac 1 sin(0 {{2 * tone}} {TONE_HZ:g} 0) portnum 1 z0 50",
               "Vport2 rf_out 0 dc 0 portnum 2 z0 50"]
     lines += macro_cards()
-    cards = search_cards() + ["sp lin 3 3.99g 4.01g", "wrdata model_sp_held.txt S_2_1"]
-    for code in characterise.FIT_CODES:
-        cards += [f"alterparam code_hold = {code}", "reset", "sp lin 3 3.99g 4.01g", f"wrdata model_sp_{code}.txt S_2_1",
-                  "noise v(rf_out) Vport1 lin 3 3.99g 4.01g", "setplot previous",
-                  f"wrdata model_noise_{code}.txt inoise_spectrum"]
-    cards += ["alterparam code_hold = $settled"]
-    cards += sweep_cards("model_cubic", CUBIC_DBM, CUBIC_WINDOW_NS)
-    cards += sweep_cards("model_compression", COMPRESSION_DBM, COMPRESSION_WINDOW_NS)
-    lines += control(cards)
+    lines += control(search_cards() + model_cards())
     build_logic(folder)
     log = run_ngspice(folder, "model", lines, minutes=15)
     code, _, _ = held_code(folder, log, vdd)
@@ -330,38 +361,43 @@ def model(env):
         frequency, noise = rfmeas.read_table(Path(folder, name), ["inoise_spectrum"])
         return rfmeas.value_at(frequency, rfmeas.noise_figure_db(noise["inoise_spectrum"]), 4e9)
 
-    # Laws and cubic term
-    codes = characterise.FIT_CODES
-    parameters = characterise.fit_laws({code: s21_db(f"model_sp_{code}.txt") for code in codes},
-                                       {code: nf_db(f"model_noise_{code}.txt") for code in codes})
-    amplitudes, outputs = sweep_gains(folder, "model_cubic", CUBIC_DBM, CUBIC_WINDOW_NS)
-    a1, a3 = characterise.fit_cubic(amplitudes, outputs)
-    drift = characterise.cubic_drift_pct(amplitudes, outputs)
-    if abs(drift) > CUBIC_DRIFT_LIMIT_PCT:
-        raise MeasureError(f"a3/a1 moves {drift:.3g}% without the sweep's top point, so the cubic law does not hold there")
-    parameters["cubic"] = a3 / a1
+    # Laws
+    fits = characterise.FIT_CODES
+    transistor_db = {each: s21_db(f"model_sp_{each}.txt") for each in CODES}
+    parameters = characterise.fit_laws({each: transistor_db[each] for each in fits},
+                                       {each: nf_db(f"model_noise_{each}.txt") for each in fits})
+    cubics, drifts = {}, {}
+    for each in sorted({*fits, CHECK_CODE}):
+        cubics[each], drifts[each] = swept_cubic(folder, each)
+    parameters.update(characterise.cubic_law({each: cubics[each] for each in fits}))
+    transistor_iip3 = {each: characterise.intercept_dbm(cubics[each]) for each in cubics}
 
-    # Compression, against the small-signal gain of the same grid
+    # Compression, against the small-signal S21 at the settled code. The 2 ps
+    # grid reads about 0.005 dB under sp, which moves P1dB by about 0.02 dB.
     amplitudes, outputs = sweep_gains(folder, "model_compression", COMPRESSION_DBM, COMPRESSION_WINDOW_NS)
-    p1db = characterise.p1db_dbm(COMPRESSION_DBM, rfmeas.db20(outputs / amplitudes), rfmeas.db20(a1))
+    p1db = characterise.p1db_dbm(COMPRESSION_DBM, rfmeas.db20(outputs / amplitudes), transistor_db[code])
 
     # Model from its own parameter file
     table = Path(folder, "model_parameters.txt")
     characterise.write_parameters(table, parameters, [f"Fitted by the model bench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}."])
-    figures = characterise.run_model(folder, table, code)
-    transistor = s21_db("model_sp_held.txt")
+    figures = characterise.run_model_codes(folder, table, CODES)
+    error, worst = largest_error({each: figures[each]["model_s21_db"] for each in CODES}, transistor_db)
 
     print(f"code = {code}")
     for name in characterise.PARAMETERS:
         print(f"{name} = {parameters[name]:.9g}")
-    print(f"cubic_drift_pct = {drift:.4g}")
-    print(f"tran_s21_db = {rfmeas.db20(a1):.6g}")
-    print(f"s21_transistor_db = {transistor:.6g}")
-    for name, value in figures.items():
+    for each in sorted(cubics):
+        print(f"cubic_drift_pct_{each} = {drifts[each]:.4g}")
+        print(f"iip3_transistor_dbm_{each} = {transistor_iip3[each]:.6g}")
+        print(f"iip3_model_dbm_{each} = {figures[each]['iip3_dbm']:.6g}")
+    print(f"s21_transistor_db = {transistor_db[code]:.6g}")
+    for name, value in figures[code].items():
         print(f"{name} = {value:.6g}")
     print(f"p1db_dbm = {p1db:.6g}")
-    print(f"iip3_minus_p1db_db = {figures['iip3_dbm'] - p1db:.6g}")
-    print(f"s21_error_db = {abs(figures['model_s21_db'] - transistor):.6g}")
+    print(f"iip3_minus_p1db_db = {figures[code]['iip3_dbm'] - p1db:.6g}")
+    print(f"iip3_error_code{CHECK_CODE}_db = {figures[CHECK_CODE]['iip3_dbm'] - transistor_iip3[CHECK_CODE]:.6g}")
+    print(f"s21_error_code = {worst}")
+    print(f"s21_error_db = {error:.6g}")
 
 
 # ============================================================================

@@ -40,14 +40,15 @@ HEADROOM = (
 )
 
 MODEL = (
-    ("code",               "Code",               0),
-    ("s21_transistor_db",  "S21 MOS (dB)",       2),
-    ("model_s21_db",       "S21 model (dB)",     2),
-    ("s21_error_db",       "Error (dB)",         3),
-    ("cubic",              "a3/a1 (1/V^2)",      1),
-    ("iip3_dbm",           "IIP3 (dBm)",         1),
-    ("p1db_dbm",           "P1dB (dBm)",         1),
-    ("iip3_minus_p1db_db", "IIP3 - P1dB (dB)",   1),
+    ("code",                "Code",                   0),
+    ("s21_transistor_db",   "S21 MOS (dB)",           2),
+    ("model_s21_db",        "S21 model (dB)",         2),
+    ("s21_error_db",        "Largest error (dB)",     3),
+    ("s21_error_code",      "At code",                0),
+    ("iip3_dbm",            "IIP3 (dBm)",             1),
+    ("iip3_error_code4_db", "IIP3 error, code 4 (dB)", 2),
+    ("p1db_dbm",            "P1dB (dBm)",             1),
+    ("iip3_minus_p1db_db",  "IIP3 - P1dB (dB)",       1),
 )
 
 TESTER = (
@@ -77,6 +78,7 @@ ROWS = (
     ("power",           "Supply power (mW)",                      "<= 14",          2, ("tt",)),
     ("model_agreement", "Model S21 error at 4 GHz (dB)",          "<= 0.5",         3, CORNERS),
     ("s21_typical",     "S21 at 4 GHz, no mismatch (dB)",         "12.8 to 13.2",   2, ("tt",)),
+    ("iip3_model_code4", "Model IIP3 error at code 4 (dB)",       "-1 to 1",        2, CORNERS),
     ("nf_ss_hot_band_edge", "NF at ss_hot, project row (dB)",     "<= 4.5",         2, ("ss_hot",)),
     ("s21_band_ss_hot_mismatch", "S21 floor at ss_hot, 20 samples (dB)", ">= 11",   2, ("ss_hot",)),
     ("tester_check",    "Failed steps of the tester's check",     "0",              0, ("tt", "ss_hot")),

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # characterise.py   Fits and parameter files of the LNA model
 # ----------------------------------------------------------------------------
-"""Gain and noise laws, the cubic term and compression, the parameter files
-that model/lna_model.sv reads, and the generator of model/parameters.
+"""Gain, noise and cubic laws, compression, the parameter files that
+model/lna_model.sv reads, and the generator of model/parameters.
 
     python3 model/characterise.py RUN [RUN ...]
 
@@ -24,8 +24,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rfmeas  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
-PARAMETERS = ("gain_15_db", "gain_slope", "gain_bend", "nf_15_db", "noise_slope", "noise_bend", "cubic")
+PARAMETERS = ("gain_15_db", "gain_slope", "gain_bend", "nf_15_db", "noise_slope", "noise_bend",
+              "cubic_0", "cubic_8", "cubic_15")
 FIT_CODES = (0, 8, 15)
+MODEL_FIGURES = ("model_s21_db", "model_nf_db", "model_path_gain_db", "model_path_cubic", "iip3_dbm")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 Z0 = 50.0
 PARAMETER_FOLDER = ROOT / "model" / "parameters"
@@ -64,6 +66,24 @@ def fit_laws(gains_db, noise_db):
 # ============================================================================
 # Cubic term and compression
 # ============================================================================
+# The cubic law is a3/a1 at each fit code, which lna_model.sv interpolates in
+# x between neighbouring fit codes.
+
+def cubic_law(cubics):
+    """Parameters cubic_0, cubic_8 and cubic_15 from a3/a1 at those codes."""
+    if sorted(cubics) != list(FIT_CODES):
+        raise MeasureError(f"the cubic law needs codes {FIT_CODES}")
+    if not all(math.isfinite(cubics[code]) and cubics[code] != 0 for code in FIT_CODES):
+        raise MeasureError("the cubic law needs a finite, non-zero a3/a1 at every fit code")
+    return {f"cubic_{code}": float(cubics[code]) for code in FIT_CODES}
+
+
+def intercept_dbm(cubic):
+    """IIP3 of vout = a1 vin + a3 vin^3 with a3/a1 = cubic, incident into Z0."""
+    if not math.isfinite(cubic) or cubic == 0:
+        raise MeasureError(f"a3/a1 of {cubic} has no intercept")
+    return 10 * math.log10((4 / 3) / abs(cubic) / (2 * Z0) / 1e-3)
+
 
 def incident_dbm(amplitude):
     """Power of an incident wave of this peak amplitude into Z0."""
@@ -81,8 +101,10 @@ def fit_cubic(amplitudes, outputs):
     straight line in A^2.
     """
     amplitudes, outputs = np.asarray(amplitudes, float), np.asarray(outputs, float)
-    if amplitudes.size < 3 or amplitudes.size != outputs.size or np.any(amplitudes <= 0):
-        raise MeasureError("the power sweep needs three or more positive amplitudes, one output each")
+    if amplitudes.size < 2 or amplitudes.size != outputs.size or np.any(amplitudes <= 0):
+        raise MeasureError("the power sweep needs two or more positive amplitudes, one output each")
+    if np.unique(amplitudes).size != amplitudes.size:
+        raise MeasureError("the power sweep repeats an amplitude")
     if not np.all(np.isfinite(outputs)):
         raise MeasureError("the power sweep has outputs that are not finite")
     slope, a1 = np.polyfit(amplitudes ** 2, outputs / amplitudes, 1)
@@ -95,8 +117,8 @@ def cubic_drift_pct(amplitudes, outputs):
     A sweep inside the cubic law gives the same a3/a1 either way.
     """
     amplitudes, outputs = np.asarray(amplitudes, float), np.asarray(outputs, float)
-    if amplitudes.size < 4:
-        raise MeasureError("dropping the top point needs four or more points")
+    if amplitudes.size < 3:
+        raise MeasureError("dropping the top point needs three or more points")
     order = np.argsort(amplitudes)
     a1, a3 = fit_cubic(amplitudes, outputs)
     lower_a1, lower_a3 = fit_cubic(amplitudes[order[:-1]], outputs[order[:-1]])
@@ -146,7 +168,7 @@ def write_parameters(path, parameters, comments=()):
 
 
 def read_parameters(path):
-    """The seven parameters of a file, refusing what lna_model.sv refuses."""
+    """The parameters of a file, refusing what lna_model.sv refuses."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -179,8 +201,8 @@ def read_parameters(path):
 # Model in Icarus
 # ============================================================================
 
-def run_model(folder, parameter_file, code):
-    """Figures of lna_model.sv at one code, from its parameter file."""
+def run_model_codes(folder, parameter_file, codes):
+    """Figures of lna_model.sv at each code, from its parameter file, compiled once."""
     image = Path(folder, "lna_model.vvp")
     quoted = '"' + str(Path(parameter_file).resolve()) + '"'
     built = subprocess.run(["iverilog", "-g2012", f"-Plna_model_tb.PARAMETERS={quoted}", "-o", str(image),
@@ -188,11 +210,19 @@ def run_model(folder, parameter_file, code):
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise MeasureError(f"the model did not compile: {built.stderr.strip()}")
-    done = subprocess.run(["vvp", "-n", str(image), f"+code={code}"], capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    if done.returncode != 0 or "FATAL" in output:
-        raise MeasureError(f"the model stopped with exit code {done.returncode}: {output.strip()}")
-    return rfmeas.printed_values(done.stdout, ["model_s21_db", "model_nf_db", "model_path_gain_db", "iip3_dbm"])
+    figures = {}
+    for code in codes:
+        done = subprocess.run(["vvp", "-n", str(image), f"+code={code}"], capture_output=True, text=True, timeout=120)
+        output = done.stdout + done.stderr
+        if done.returncode != 0 or "FATAL" in output:
+            raise MeasureError(f"the model stopped with exit code {done.returncode}: {output.strip()}")
+        figures[code] = rfmeas.printed_values(done.stdout, MODEL_FIGURES)
+    return figures
+
+
+def run_model(folder, parameter_file, code):
+    """Figures of lna_model.sv at one code."""
+    return run_model_codes(folder, parameter_file, [code])[code]
 
 
 # ============================================================================

@@ -98,3 +98,12 @@ def test_bench_falling_gain_counts_failures(tmp_path):
 def test_missing_model_fails(tmp_path):
     with pytest.raises(RunError):
         sar_icarus.run("bench", parameters=PARAMETERS, model=tmp_path / "lna_model.sv")
+
+
+def test_bench_counts_a_model_without_finite_iip3(tmp_path):
+    model = (ROOT / "model" / "lna_model.sv").read_text()
+    broken = model.replace("iip3_dbm = (c == 0.0) ? 1.0e9 :", "iip3_dbm = (c == 0.0) ? 0.0 / 0.0 : 0.0 / 0.0 +")
+    assert broken != model
+    (tmp_path / "lna_model.sv").write_text(broken)
+    _, count, output = sar_icarus.run("bench", parameters=PARAMETERS, model=tmp_path / "lna_model.sv")
+    assert count > 0 and "IIP3" in output

@@ -14,11 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
+import rfbench  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 GOOD = {"gain_15_db": 13.5, "gain_slope": 0.8, "gain_bend": -0.6, "nf_15_db": 3.2, "noise_slope": -0.5,
-        "noise_bend": 0.3, "cubic": -2.0}
+        "noise_bend": 0.3, "cubic_0": -2.0, "cubic_8": -8.0, "cubic_15": -1.0}
 BAD_FILES = ["missing", "repeated", "garbled", "unknown", "extra", "nan"]
 
 
@@ -30,6 +31,11 @@ def law(code, top, slope, bend, scale):
 def intercept_dbm(cubic):
     """IIP3 of vout = a1 vin + a3 vin^3 with a3/a1 = cubic, incident into 50 ohm."""
     return 10 * math.log10((4 / 3) / abs(cubic) / 100 / 1e-3)
+
+
+def share(code, low, high):
+    """Place of code between the fit codes low and high, in x."""
+    return math.log10((9 + code) / (9 + low)) / math.log10((9 + high) / (9 + low))
 
 
 # ============================================================================
@@ -75,13 +81,46 @@ def test_fit_cubic_recovers_a_compressing_amplifier():
     assert characterise.fit_cubic(amplitudes, cubic_outputs(amplitudes, 4.0, 30.0))[1] == pytest.approx(30.0, rel=1e-6)
 
 
+def test_fit_cubic_solves_two_points_exactly():
+    amplitudes = np.array([0.008, 0.03])
+    assert characterise.fit_cubic(amplitudes, cubic_outputs(amplitudes, 4.0, -300.0)) == pytest.approx((4.0, -300.0), rel=1e-9)
+
+
 def test_fit_cubic_refuses_a_short_or_broken_sweep():
     with pytest.raises(MeasureError):
-        characterise.fit_cubic([0.01, 0.02], [0.04, 0.08])
+        characterise.fit_cubic([0.01], [0.04])
     with pytest.raises(MeasureError):
         characterise.fit_cubic([0.01, 0.02, 0.0], [0.04, 0.08, 0.0])
     with pytest.raises(MeasureError):
         characterise.fit_cubic([0.01, 0.02, 0.03], [0.04, float("nan"), 0.12])
+    with pytest.raises(MeasureError):
+        characterise.fit_cubic([0.01, 0.02, 0.02], [0.04, 0.08, 0.08])
+
+
+def test_intercept_known_answer_either_sign():
+    # (4/3) / 2 / 100 ohm / 1 mW is 6.667, 8.239 dBm
+    assert characterise.intercept_dbm(-2.0) == pytest.approx(8.2391, abs=1e-4)
+    assert characterise.intercept_dbm(2.0) == characterise.intercept_dbm(-2.0)
+    assert characterise.intercept_dbm(-4.0) == pytest.approx(8.2391 - 3.0103, abs=1e-4)
+    for cubic in (0.0, float("nan"), float("-inf")):
+        with pytest.raises(MeasureError):
+            characterise.intercept_dbm(cubic)
+
+
+def test_cubic_law_names_each_fit_code():
+    assert characterise.cubic_law({15: -40.0, 0: -140.0, 8: -175.0}) == \
+        {"cubic_0": -140.0, "cubic_8": -175.0, "cubic_15": -40.0}
+
+
+def test_cubic_law_refuses_other_codes_or_a_missing_term():
+    with pytest.raises(MeasureError):
+        characterise.cubic_law({0: -140.0, 15: -40.0})
+    with pytest.raises(MeasureError):
+        characterise.cubic_law({0: -140.0, 4: -150.0, 8: -175.0, 15: -40.0})
+    with pytest.raises(MeasureError):
+        characterise.cubic_law({0: -140.0, 8: 0.0, 15: -40.0})
+    with pytest.raises(MeasureError):
+        characterise.cubic_law({0: -140.0, 8: float("nan"), 15: -40.0})
 
 
 def test_cubic_drift_is_zero_for_a_cubic_and_shows_a_fifth_order_term():
@@ -95,7 +134,15 @@ def test_cubic_drift_is_zero_for_a_cubic_and_shows_a_fifth_order_term():
     assert characterise.cubic_drift_pct(amplitudes[order], cubic_outputs(amplitudes, 4.5, -400.0, 1e6)[order]) \
         == pytest.approx(drift, rel=1e-9)
     with pytest.raises(MeasureError):
-        characterise.cubic_drift_pct(amplitudes[:3], cubic_outputs(amplitudes[:3], 4.5, -400.0))
+        characterise.cubic_drift_pct(amplitudes[:2], cubic_outputs(amplitudes[:2], 4.5, -400.0))
+
+
+def test_cubic_drift_of_three_points():
+    amplitudes = characterise.incident_volts(np.array([-42, -36, -30]))
+    assert characterise.cubic_drift_pct(amplitudes, cubic_outputs(amplitudes, 4.5, -400.0)) == pytest.approx(0, abs=1e-6)
+    # a5 = 1e6 /V^4 adds 26 /V^2 to a3 from the two low points and 93 /V^2 with the top one
+    drift = characterise.cubic_drift_pct(amplitudes, cubic_outputs(amplitudes, 4.5, -400.0, 1e6))
+    assert drift == pytest.approx(100 * (373.8 / 306.9 - 1), abs=0.1)
 
 
 def test_p1db_of_a_pure_cubic_sits_9_6_db_under_its_intercept():
@@ -152,7 +199,7 @@ def test_parameter_writer_refuses_a_short_or_broken_set(tmp_path):
     with pytest.raises(MeasureError):
         characterise.write_parameters(tmp_path / "b.txt", {**GOOD, "quintic": 1.0})
     with pytest.raises(MeasureError):
-        characterise.write_parameters(tmp_path / "c.txt", {**GOOD, "cubic": float("inf")})
+        characterise.write_parameters(tmp_path / "c.txt", {**GOOD, "cubic_8": float("inf")})
 
 
 @pytest.mark.parametrize("case", BAD_FILES)
@@ -170,15 +217,37 @@ def test_parameter_reader_refuses_a_missing_file(tmp_path):
 # Model in Icarus
 # ============================================================================
 
-def test_model_gives_its_law_and_intercept(tmp_path):
-    # a3/a1 = -2/V^2 is +8.24 dBm, and the law is checked at code 6, away from the fitted codes
-    figures = characterise.run_model(tmp_path, CASES / "model_parameters_good.txt", 6)
-    assert figures["model_s21_db"] == pytest.approx(law(6, 13.5, 0.8, -0.6, 20), abs=1e-4)
-    assert figures["model_path_gain_db"] == pytest.approx(figures["model_s21_db"], abs=1e-3)
-    assert figures["model_nf_db"] == pytest.approx(law(6, 3.2, -0.5, 0.3, 10), abs=1e-4)
-    assert figures["iip3_dbm"] == pytest.approx(10 * math.log10(4 / 3 * 0.5 / 100 / 1e-3), abs=1e-4)
-    higher = characterise.run_model(tmp_path, CASES / "model_parameters_good.txt", 15)
-    assert higher["model_s21_db"] == pytest.approx(13.5, abs=1e-6)
+def test_model_gives_its_laws_away_from_the_fit_codes(tmp_path):
+    figures = characterise.run_model_codes(tmp_path, CASES / "model_parameters_good.txt", [6, 15])
+    assert figures[6]["model_s21_db"] == pytest.approx(law(6, 13.5, 0.8, -0.6, 20), abs=1e-4)
+    assert figures[6]["model_path_gain_db"] == pytest.approx(figures[6]["model_s21_db"], abs=1e-4)
+    assert figures[6]["model_nf_db"] == pytest.approx(law(6, 3.2, -0.5, 0.3, 10), abs=1e-4)
+    assert figures[15]["model_s21_db"] == pytest.approx(13.5, abs=1e-6)
+
+
+def test_model_intercept_is_a_straight_line_in_x_between_fit_codes(tmp_path):
+    # a3/a1 of -2, -8 and -1 /V^2 at codes 0, 8 and 15 are 8.24, 2.22 and 11.25 dBm
+    figures = characterise.run_model_codes(tmp_path, CASES / "model_parameters_good.txt", [0, 4, 6, 8, 12, 15])
+    fitted = {code: figures[code]["iip3_dbm"] for code in (0, 8, 15)}
+    assert fitted == pytest.approx({0: 8.2391, 8: 2.2185, 15: 11.2494}, abs=1e-4)
+    for code, low, high in ((4, 0, 8), (6, 0, 8), (12, 8, 15)):
+        expected = fitted[low] + share(code, low, high) * (fitted[high] - fitted[low])
+        assert figures[code]["iip3_dbm"] == pytest.approx(expected, abs=1e-4)
+    # 3.40 dBm at code 6, where a3/a1 is -6.09 /V^2
+    assert figures[6]["iip3_dbm"] == pytest.approx(3.403, abs=0.005)
+    for code in (0, 4, 12, 15):
+        assert figures[code]["iip3_dbm"] == pytest.approx(intercept_dbm(figures[code]["model_path_cubic"]), abs=1e-3)
+        assert figures[code]["model_path_cubic"] < 0
+
+
+def test_model_cubic_crosses_zero_on_a_straight_line(tmp_path):
+    table = tmp_path / "sign.txt"
+    characterise.write_parameters(table, {**GOOD, "cubic_8": 6.0})
+    figures = characterise.run_model_codes(tmp_path, table, [1, 4, 12])
+    for code in (1, 4):
+        assert figures[code]["model_path_cubic"] == pytest.approx(-2 + share(code, 0, 8) * 8, rel=1e-4)
+    assert figures[4]["model_path_cubic"] > 0 > figures[1]["model_path_cubic"]
+    assert figures[12]["model_path_cubic"] == pytest.approx(6 + share(12, 8, 15) * (-1 - 6), rel=1e-4)
 
 
 @pytest.mark.parametrize("case", BAD_FILES)
@@ -190,6 +259,60 @@ def test_model_stops_on_a_bad_parameter_file(tmp_path, case):
 def test_model_stops_on_a_missing_parameter_file(tmp_path):
     with pytest.raises(MeasureError):
         characterise.run_model(tmp_path, tmp_path / "absent.txt", 6)
+
+
+# ============================================================================
+# Model bench
+# ============================================================================
+
+def test_largest_error_takes_the_worst_code_either_sign():
+    transistor = {0: 13.0, 1: 13.5, 2: 14.0}
+    assert rfbench.largest_error({0: 13.1, 1: 13.2, 2: 14.05}, transistor) == pytest.approx((0.3, 1))
+    assert rfbench.largest_error({0: 12.6, 1: 13.6, 2: 14.05}, transistor) == pytest.approx((0.4, 0))
+    assert rfbench.largest_error({0: 13.0, 1: 13.5, 2: 14.5}, transistor) == pytest.approx((0.5, 2))
+
+
+def test_largest_error_needs_the_same_codes():
+    with pytest.raises(MeasureError):
+        rfbench.largest_error({0: 13.0, 1: 13.5}, {0: 13.0, 1: 13.5, 2: 14.0})
+    with pytest.raises(MeasureError):
+        rfbench.largest_error({}, {})
+
+
+def write_sweep(folder, code, a1, a3, a5=0.0):
+    """The cubic sweep's tables at one code, a tone at 4 GHz with a fundamental of known amplitude."""
+    time = np.arange(0, 3.0001e-9, 2e-12)
+    for index, power in enumerate(rfbench.CUBIC_DBM):
+        amplitude = characterise.incident_volts(power)
+        fundamental = cubic_outputs([amplitude], a1, a3, a5)[0]
+        wave = 0.3 + fundamental * np.sin(2 * math.pi * 4e9 * time + 0.7)
+        lines = [" time v(rf_out)"] + [f" {t:.10e} {v:.10e}" for t, v in zip(time, wave)]
+        Path(folder, f"model_cubic_{code}_{index}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_swept_cubic_recovers_a3_over_a1(tmp_path):
+    write_sweep(tmp_path, 4, 4.5, -4.5 * 140)
+    cubic, drift = rfbench.swept_cubic(tmp_path, 4)
+    assert cubic == pytest.approx(-140, rel=1e-3)
+    assert drift == pytest.approx(0, abs=0.5)
+
+
+def test_swept_cubic_refuses_a_sweep_beyond_the_cubic_law(tmp_path):
+    write_sweep(tmp_path, 8, 4.5, -400.0, 1e6)
+    with pytest.raises(MeasureError, match="code 8"):
+        rfbench.swept_cubic(tmp_path, 8)
+    with pytest.raises(MeasureError):
+        rfbench.swept_cubic(tmp_path, 15)
+
+
+def test_model_cards_sweep_the_fit_codes_and_code_4():
+    cards = rfbench.model_cards()
+    assert sum(card.startswith("sp ") for card in cards) == 16
+    assert sum(card.startswith("noise ") for card in cards) == 3
+    swept = sorted({card.split("_")[2] for card in cards if card.startswith("wrdata model_cubic_")})
+    assert swept == ["0", "15", "4", "8"]
+    assert sum(card.startswith("tran ") for card in cards) == 4 * len(rfbench.CUBIC_DBM) + len(rfbench.COMPRESSION_DBM)
+    assert cards.index("alterparam code_hold = $settled") < cards.index("wrdata model_compression_0.txt v(rf_out)")
 
 
 # ============================================================================
@@ -207,7 +330,8 @@ def test_generator_writes_every_corner_with_its_origin(tmp_path):
     characterise.generate([CASES / "model_run"], out)
     assert sorted(path.name for path in out.iterdir()) == sorted(f"{corner}.txt" for corner in characterise.CORNERS)
     parameters = characterise.read_parameters(out / "ss_cold.txt")
-    assert parameters["gain_15_db"] == 16.2 and parameters["cubic"] == -82.5
+    assert parameters["gain_15_db"] == 16.2 and parameters["cubic_8"] == -82.5
+    assert parameters["cubic_0"] == -88.5 and parameters["cubic_15"] == -52.5
     assert characterise.read_parameters(out / "ff_cold.txt")["noise_bend"] == 0.44
     head = [line for line in (out / "ss_cold.txt").read_text().splitlines() if line.startswith("#")]
     assert "Generated by model/characterise.py" in head[0]
@@ -252,9 +376,9 @@ def test_generator_fails_on_a_missing_corner(tmp_path):
 
 
 @pytest.mark.parametrize("edit", [
-    ("cubic = -84.5\n", ""),                                   # missing
-    ("cubic = -84.5\n", "cubic = -84.5\ncubic = -84.5\n"),     # repeated
-    ("cubic = -84.5\n", "cubic = -84.5e\n"),                   # unparsed
+    ("cubic_15 = -54.5\n", ""),                                     # missing
+    ("cubic_15 = -54.5\n", "cubic_15 = -54.5\ncubic_15 = -54.5\n"),  # repeated
+    ("cubic_15 = -54.5\n", "cubic_15 = -54.5e\n"),                  # unparsed
 ])
 def test_generator_fails_on_a_bad_log(tmp_path, edit):
     run = copy_run(tmp_path)

@@ -117,6 +117,10 @@ module sar_bench_tb;
         return gain_table[corner * 16 + value];
     endfunction
 
+    function automatic bit finite(input real value);
+        return value == value && value - value == 0.0;
+    endfunction
+
     // ------------------------------------------------------------------------
     // Comparator latch
     // ------------------------------------------------------------------------
@@ -278,13 +282,19 @@ module sar_bench_tb;
                 $fclose(file);
         end
 
-        // gain of every code at every corner, read from the models
+        // gain of every code at every corner, read from the models, with
+        // finite NF and IIP3 beside it
         #1;
         for (int value = 0; value < 16; value++) begin
             table_code = value[3:0];
             #1;
-            for (int index = 0; index < CORNERS; index++)
+            for (int index = 0; index < CORNERS; index++) begin
                 gain_table[index * 16 + value] = model_gain(index);
+                checks++;
+                if (!finite(nf[index]) || !finite(iip3[index]))
+                    fail($sformatf("%s at code %0d gives NF %f dB and IIP3 %f dBm",
+                                   corner_name(index), value, nf[index], iip3[index]));
+            end
         end
         reading = 1'b0;
 
