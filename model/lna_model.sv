@@ -18,8 +18,9 @@
 // voltage) and vout the voltage across the 50 ohm load, so a1 in dB is S21.
 // c is a3/a1, and c_a, c_b are the cubic_N parameters of the fit codes a and
 // b on either side of code. Between them IIP3 in dBm is a straight line in
-// x, which stays between the two fitted values where the transistors' IIP3
-// bends more than once. Across a change of sign c is a straight line in x.
+// x, which never leaves the two fitted values, while a quadratic through
+// three codes overshoots where the transistors' IIP3 bends more than once.
+// Across a change of sign, c itself is the straight line in x.
 //
 // PARAMETERS names a file of 'name value' lines, one for each of the nine
 // names below, with '#' starting a comment line.
