@@ -434,6 +434,14 @@ REPLICA_DEVICES = {
 }
 REPLICA_GATES = {"replica_a": "irefn", "replica_b": "irefp"}
 
+# The cascodes carry the replica currents up to the comparator's diodes, and
+# side b's, at about 2.7 mA near the trip, has the least room at 1.08 V.
+REPLICA_CASCODES = {
+    # name         drain                    source                   schematic
+    "cascode_a": ("xdut.xopen.ia", f"{REPLICA}.drain_a", "xmca"),
+    "cascode_b": ("xdut.xopen.ib", f"{REPLICA}.drain_b", "xmcb"),
+}
+
 
 def core_figure_names():
     return [f"vds_margin_{name}_mv" for name in CORE_DEVICES] + ["gm1_rpar"]
@@ -477,24 +485,30 @@ def replica_devices():
     """
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
-        return REPLICA_DEVICES
+        cascodes = {name: (drain, source, f"@n.{REPLICA}.{device}.nsg13_lv_nmos[vdss]")
+                    for name, (drain, source, device) in REPLICA_CASCODES.items()}
+        return {**REPLICA_DEVICES, **cascodes}
     netlist = Path(path).read_text(errors="replace")
     devices = {}
     for name, (drain, _, _) in REPLICA_DEVICES.items():
         finger, source = rfmeas.devices_by_drain_gate(netlist, "gm_replica", "sg13_lv_nmos",
                                                       drain.rsplit(".", 1)[1], REPLICA_GATES[name])[0]
         devices[name] = (drain, f"{REPLICA}.{source}", f"@n.{REPLICA}.{finger.lower()}.nsg13_lv_nmos[vdss]")
+    for name, (drain, source, _) in REPLICA_CASCODES.items():
+        finger = rfmeas.devices_by_terminals(netlist, "gm_replica", "sg13_lv_nmos", drain.rsplit(".", 1)[1],
+                                             "cas_gate", source.rsplit(".", 1)[1])[0]
+        devices[name] = (drain, source, f"@n.{REPLICA}.{finger.lower()}.nsg13_lv_nmos[vdss]")
     return devices
 
 
 def replica_saves():
     devices = replica_devices()
     nets = [f"v({net})" for drain, source, _ in devices.values() for net in (drain, source)]
-    return nets + [saturation for _, _, saturation in devices.values()]
+    return list(dict.fromkeys(nets)) + [saturation for _, _, saturation in devices.values()]
 
 
 def replica_margins(time, columns, strobe):
-    """Replica margins half a nanosecond before the last strobe falls."""
+    """Margins of the replica pair and its cascodes half a nanosecond before the last strobe falls."""
     high = strobe > 0.5 * strobe.max()
     falls = np.flatnonzero(high[:-1] & ~high[1:])
     if strobe.max() <= 0 or falls.size == 0:

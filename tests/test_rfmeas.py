@@ -265,31 +265,44 @@ def test_same_draw_accepts_a_kept_draw_and_refuses_a_new_one(capsys):
         rfbench.same_draw("no op printed\n", 0.5173)
 
 
-def test_replica_margins_at_the_last_strobe(capsys):
+def test_replica_margins_at_the_last_strobe(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     time = np.linspace(0, 1e-6, 1001)
     strobe = np.where((time > 0.2e-6) & (time < 0.3e-6) | (time > 0.6e-6) & (time < 0.7e-6), 1.2, 0.0)
+    late = time >= 0.5e-6
+    devices = rfbench.replica_devices()
+    # after 0.5 us: replica a 150 mV, replica b 80 mV, cascode a 120 mV, cascode b 50 mV
+    levels = {
+        "replica_a": (0.10, 0.45), "replica_b": (0.10, 0.38),
+        "cascode_a": (0.45, 0.77), "cascode_b": (0.38, 0.63),
+    }
     columns = {}
-    for name, (drain, source, saturation) in rfbench.REPLICA_DEVICES.items():
-        # margin 100 mV before 0.5 us and 150 mV (side a) or 80 mV (side b) after it
-        late = 0.15 if name == "replica_a" else 0.08
-        columns[f"v({drain})"] = np.where(time < 0.5e-6, 0.40, 0.30 + late)
-        columns[f"v({source})"] = np.full_like(time, 0.1)
-        columns[saturation] = np.where(time < 0.5e-6, 0.2, 0.2)
+    for name, (drain, source, saturation) in devices.items():
+        if name.startswith("replica"):
+            columns[f"v({source})"] = np.full_like(time, levels[name][0])
+        columns[f"v({drain})"] = np.where(late, levels[name][1], 0.9)
+        columns[saturation] = np.full_like(time, 0.2)
     rfbench.replica_margins(time, columns, strobe)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vds_margin_replica_a_mv"]) == pytest.approx(150, abs=1e-6)
     assert float(printed["vds_margin_replica_b_mv"]) == pytest.approx(80, abs=1e-6)
+    assert float(printed["vds_margin_cascode_a_mv"]) == pytest.approx(120, abs=1e-6)
+    assert float(printed["vds_margin_cascode_b_mv"]) == pytest.approx(50, abs=1e-6)
     with pytest.raises(MeasureError):
         rfbench.replica_margins(time, columns, np.zeros_like(time))
 
 
 def test_replica_probes_follow_the_netlist_that_runs(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert rfbench.replica_devices() == rfbench.REPLICA_DEVICES
+    schematic = rfbench.replica_devices()
+    assert {name: schematic[name] for name in rfbench.REPLICA_DEVICES} == rfbench.REPLICA_DEVICES
+    assert schematic["cascode_b"] == ("xdut.xopen.ib", "xdut.xopen.xrep.drain_b", "@n.xdut.xopen.xrep.xmcb.nsg13_lv_nmos[vdss]")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join([
         ".subckt gm_replica vg vcas search irefp irefn ia ib vdd vss",
         "X3 vss vss vss vss sg13_lv_nmos w=4u l=0.13u",
+        "X4 drain_b cas_gate ib vss sg13_lv_nmos w=4u l=0.13u m=85",
+        "X5 ia cas_gate drain_a vss sg13_lv_nmos w=3u l=0.13u m=20",
         "X7 source_b1 irefp drain_b vss sg13_lv_nmos ad=1p w=4u l=0.13u",
         "X9 drain_a irefn source_a1 vss sg13_lv_nmos ad=1p w=4u",
         "+ l=0.13u",
@@ -300,7 +313,11 @@ def test_replica_probes_follow_the_netlist_that_runs(tmp_path, monkeypatch):
     assert devices["replica_a"][2] == "@n.xdut.xopen.xrep.x9.nsg13_lv_nmos[vdss]"
     assert devices["replica_b"][2] == "@n.xdut.xopen.xrep.x7.nsg13_lv_nmos[vdss]"
     assert devices["replica_a"][:2] == rfbench.REPLICA_DEVICES["replica_a"][:2]
-    assert "@n.xdut.xopen.xrep.x7.nsg13_lv_nmos[vdss]" in rfbench.replica_saves()
+    assert devices["cascode_a"][2] == "@n.xdut.xopen.xrep.x5.nsg13_lv_nmos[vdss]"
+    assert devices["cascode_b"][2] == "@n.xdut.xopen.xrep.x4.nsg13_lv_nmos[vdss]"
+    saves = rfbench.replica_saves()
+    assert "@n.xdut.xopen.xrep.x7.nsg13_lv_nmos[vdss]" in saves
+    assert len(saves) == len(set(saves))
     netlist.write_text(netlist.read_text().replace("irefp drain_b", "irefn drain_b"))
     with pytest.raises(MeasureError):
         rfbench.replica_devices()
