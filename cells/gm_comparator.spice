@@ -20,13 +20,15 @@ xoffb     ib        search    vdd       vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 * Subtraction mirrors
 * ----------------------------------------------------------------------------
 * N = 52, the replica's fingers a side. The node sum receives I(MRb) / N and
-* loses I(MRa) / N and a x iref. The diodes carry about 1.3 uA/um at the
-* trip, which keeps their Vsg low enough for the replica cascodes at 1.08 V.
+* loses I(MRa) / N and a x iref. The diodes carry about 0.65 uA/um at the
+* trip, so that their Vsg leaves the side b replica cascode in saturation at
+* 1.08 V at the slow corners (about 20 mV to spare at ss_hot). At half this
+* width that cascode sat 30 to 50 mV into triode there.
 
-xmpb      ib        ib        vdd       vdd  sg13_lv_pmos w=2080u l=1u ng=104 $ 2.7 mA at the trip
-xmpbo     sum       ib        vdd       vdd  sg13_lv_pmos w=40u   l=1u ng=2
-xmpa      ia        ia        vdd       vdd  sg13_lv_pmos w=2080u l=1u ng=104
-xmpao     mirror_a  ia        vdd       vdd  sg13_lv_pmos w=40u   l=1u ng=2
+xmpb      ib        ib        vdd       vdd  sg13_lv_pmos w=4160u l=1u ng=208 $ 2.7 mA at the trip
+xmpbo     sum       ib        vdd       vdd  sg13_lv_pmos w=80u   l=1u ng=4
+xmpa      ia        ia        vdd       vdd  sg13_lv_pmos w=4160u l=1u ng=208
+xmpao     mirror_a  ia        vdd       vdd  sg13_lv_pmos w=80u   l=1u ng=4
 
 xmna      mirror_a  mirror_a  vss       vss  sg13_lv_nmos w=8u   l=8u ng=1
 xmnao     sum       mirror_a  vss       vss  sg13_lv_nmos w=8u   l=8u ng=1
