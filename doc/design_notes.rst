@@ -81,7 +81,10 @@ With four 8 um instances a side, the replica pair alone gave 5.3% of gm1 at
 one sigma at ff_cold, and the total over 20 seeds came out between 3.8% and
 5.0% depending on the draw, against a budget of 4.7%. The pair was doubled to
 eight instances a side and the comparator ratio raised to 16, giving 2.4% at tt
-and 2.8% at ff_cold over 20 seeds (2.3% and 2.7% over 60).
+and 2.8% at ff_cold over 20 seeds (2.3% and 2.7% over 60). Those figures came
+from netlists with one instance a finger, which understate the kit's dl and dw
+draws (section 1.23). The pair was later taken to 26 units a side, as
+section 1.26 describes.
 
 1.8 Cascode gates floating at RF
 --------------------------------
@@ -223,12 +226,13 @@ The planted comparator fault was a width typo in the schematic of
 gm_comparator (xmpbo 44 um for 40 um). With the comparator simulated from its
 layout the patched schematic no longer reached any bench, so the fault would
 have gone uncaught. The mirrors are single PCells whose fingers share one
-width, so a width typo cannot be drawn. The fault is now a finger count
-(xmpbo six fingers for four), patched in the schematic and the layout script
-alike and rebuilt with make layout. The layout spreads the output's drain
-columns evenly by count, so that the patched layout still matches. It reads
-code 0 and 11.68 dB at 4 GHz at tt (signoff sim of the settle bench on a
-patched copy, extracted layouts), against the 12.8 dB floor of s21_typical.
+width, so a width typo cannot be drawn. The fault is now a finger count,
+patched in the schematic and the layout script alike and rebuilt with make
+layout. The layout spreads the output's drain columns evenly by count, so
+that the patched layout still matches. With N = 52 and the wider diodes of
+section 1.28 the patch gives xmpbo eight fingers for four, and the settle bench at tt
+reads code 0 and 10.43 dB at 4 GHz on a patched copy (signoff sim, merged
+extracted netlists), against the 12.8 dB floor of s21_typical.
 
 1.21 Logic bench assumed a gain that rises with code
 ----------------------------------------------------
@@ -281,6 +285,59 @@ on the line right above .subckt. model/characterise.py read only that line,
 so the first parameter files written from merged netlists named every drawn
 block a schematic. It now reads every comment line above .subckt, and a test
 case holds the configured heading.
+
+1.26 Replica drawn once a side on the merged netlists
+-----------------------------------------------------
+
+The merge of section 4.3 joins instances that share every terminal, so the
+eight replica instances of each side, on one shared source resistor, became
+one device of 16 fingers with one dl and dw draw. The replica then took about
+nine tenths of the settled variance (section 4.2). The pair is now 26 units a
+side of two fingers of M1's 4 um unit, drawn ABBA with dummies at both ends,
+and each unit has its own source resistor (rsil, 92.2 ohm, the 1.206 ohm of
+Ls scaled by 153/2) standing under it, so that the merged netlist keeps 26
+draws a side. N rose with the fingers a side to 52, so the fraction a did not
+move. Extraction renames the units' source nets, so the settle bench finds a
+unit by its drain and gate. With mismatch in the pair alone, the replica
+bench's I(MRb) - I(MRa) spreads 1.07% at one sigma at tt over 20 samples,
+against 3.31% for the earlier pair (scratch configuration on the merged
+netlists, not kept).
+
+1.27 Replica row held to typed-in values
+----------------------------------------
+
+The row of gm_replica held the drawn pair to schematic currents typed into
+benches/rfmeas.py, so a change of the pair left the row checking stale
+numbers. `make replica-reference` now runs the replica bench on the
+schematic at each corner of the block's configuration and writes
+benches/replica_reference.txt, which says that it is generated and carries
+a sha256 fingerprint of cells/gm_replica.spice and benches/replica_gm.sp.
+The row fails, naming the target, when the file is missing, garbled, lacks
+the corner or no longer matches its sources.
+
+1.28 Replica cascode in triode at 1.08 V
+----------------------------------------
+
+With the 52-finger pair, side b carries about 2.7 mA near the trip. The
+comparator's input diodes at 2080 um left the side b cascode xmcb 30 mV
+into triode at ss_cold and 49 mV at ss_hot at the last strobe (settle bench,
+which now prints the margins of both cascodes, merged extracted netlists).
+MRb kept about 150 mV, so the current read was right, but the cascode no
+longer isolated MRb's drain. Both diodes and both copies were doubled in
+width (4160 um and 80 um, N still 52), which gives 26 mV at ss_cold, 21 mV
+at ss_hot and 105 mV at tt with the codes unchanged. gm_comparator grew from
+342 by 62 um to 635 by 62 um.
+
+1.29 Model IIP3 the same at every code
+--------------------------------------
+
+The model held one cubic term a corner, taken at the settled code, while the
+transistors' IIP3 moves by up to 6 dB over the codes at ss_hot, and the
+agreement row compared S21 only at the settled code, a fit point at ss_hot.
+The cubic term is now fitted like the gain and NF laws, from low power
+sweeps at codes 0, 8 and 15 in the same ngspice run, and the model bench
+compares S21 at all 16 codes and IIP3 at code 4, outside the fit (section
+4.1).
 
 2. Attempts at Missed Limits
 ============================
