@@ -505,25 +505,47 @@ mismatch, so the crossings carry no margin of their own.
 4.1 Model
 ---------
 
-The model bench fits the gain and noise laws at codes 0, 8 and 15 and takes
-the cubic term from a low power sweep at the settled code, read from 2 to
-4 ns on a fixed 2 ps step. a3/a1 must not move by more than 10% when the
-sweep's top point is dropped. The earlier sweep of 10 to 40 mV incident
-(-30 to -18 dBm) reached towards compression and gave a3/a1 of -90.4 /V^2 at
-tt, against -86.0 /V^2 from the low sweep (signoff sim of the model bench at
-tt, extracted lna_core and bias_dac). In the sign-off run of commit d07b8ca
-(every block extracted) the model agrees with the transistors within
-0.074 dB at every corner (ss_cold the worst), inside the 0.25 dB that the
-design aims for, so the laws needed no change. IIP3 less P1dB lies between
-9.8 and 10.5 dB, against 9.6 dB for a pure cubic.
+The model bench fits the gain and noise laws at codes 0, 8 and 15. a3/a1 must
+not move by more than 10% when a sweep's top point is dropped. An early
+sweep of 10 to 40 mV incident (-30 to -18 dBm) reached towards compression
+and gave a3/a1 of -90.4 /V^2 at tt, against -86.0 /V^2 from a low sweep, so
+the cubic term is taken from -42 to -30 dBm.
 
-On the merged netlists with the 22-finger vbp diode (signoff sim of the
-model bench at each corner) the agreement is 0.035 dB at tt, 0.171 dB at
-ss_cold, 0.011 dB at ff_cold and under 1e-6 dB at ss_hot, which settles on
-code 0, one of the three codes that the laws are fitted at. ss_cold settles
-on code 3, between the fit codes 0 and 8, where the quadratic law in
-log10 of the current bends furthest from the transistors. It stays inside
-the 0.25 dB aimed for. IIP3 less P1dB lies between 9.67 and 10.87 dB.
+The cubic term was first one number a corner, taken at the settled code.
+The transistors' IIP3 bends more than once over the code range at the slow
+corners. A study outside the bench (one ngspice run a corner at commit
+9b142b9: the search, then at every code sp, noise and four tones from -42 to
+-30 dBm on 5 ns transients, read from 2 to 4 ns) gave, in dBm from code 0 to
+code 15:
+
+=======  ===========================================================================================
+Corner   Transistor IIP3, codes 0 to 15 (dBm)
+=======  ===========================================================================================
+tt       -8.3 -8.1 -7.9 -7.6 -7.3 -7.0 -6.7 -6.4 -6.2 -6.1 -5.9 -5.9 -6.0 -6.2 -6.6 -7.0
+ss_cold  -8.8 -8.5 -8.2 -8.0 -7.7 -7.6 -7.6 -7.8 -8.4 -9.2 -10.0 -10.8 -11.3 -11.4 -11.1 -10.2
+ss_hot   -10.3 -10.0 -9.9 -9.9 -10.2 -10.6 -11.0 -11.3 -11.2 -10.6 -9.6 -8.2 -6.7 -5.3 -4.7 -5.0
+ff_cold  -5.6 -5.3 -5.1 -4.8 -4.6 -4.3 -4.1 -3.8 -3.6 -3.3 -3.0 -2.8 -2.5 -2.3 -2.1 -2.0
+=======  ===========================================================================================
+
+Laws through codes 0, 8 and 15 were compared against those figures. Every
+quadratic (a3/a1 or IIP3, in x or in code) missed code 4 at ss_hot by 1.2 to
+2.6 dB, and 1/(a3/a1) in x by 9.5 dB. IIP3 in dBm as a straight line in x
+between neighbouring fit codes cannot overshoot the fitted values and keeps
+code 4 within 0.84 dB at every corner (ss_cold the worst), and every code
+within 1.8 dB (ss_cold, code 12). That law is the model's. Where a3/a1 would
+change sign between two fit codes, a3/a1 itself runs in a straight line
+through zero.
+
+The model bench now runs one search, sp at all 16 codes, noise at the fit
+codes, a low sweep of three tones (-42, -36 and -30 dBm on 3 ns, read from 2
+to 3 ns on the fixed 2 ps step) at codes 0, 4, 8 and 15, and the compression
+sweep at the settled code. Against a 3 to 5 ns window the shorter one moves
+IIP3 by at most 0.07 dB. model_agreement reads the largest S21 error over
+the 16 codes: 0.253 dB at ss_hot (code 3) at commit c044a6d, where the settled
+code alone had read under 1e-6 dB. The project row iip3_model_code4 holds the
+model's IIP3 at code 4 within 1 dB of the transistors'. The bench takes
+about 105 s a corner, against about 75 s with one cubic term. IIP3 less P1dB
+lies near 10 dB, against 9.6 dB for a pure cubic.
 
 4.2 Settled spread with the drawn trim blocks
 ---------------------------------------------
