@@ -24,12 +24,29 @@ LAYERS = {
     "Metal4":     50,
     "Via4":       66,
     "Metal5":     67,
+    "pSD":        14,
     "TopVia1":   125,
     "TopMetal1": 126,
+    "TopVia2":   133,
+    "TopMetal2": 134,
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS   = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 GRID   = 0.005
 RISER  = 0.61     # Metal3 riser pitch, 0.4 um line and 0.21 um space
+
+# Cut size, cut space, enclosure below and above. Arrays keep the 0.29 um
+# space of large arrays (V1.b1 and the like) whatever their count.
+CUT_RULES = {
+    "Via1":    (0.19, 0.29, 0.05, 0.05),
+    "Via2":    (0.19, 0.29, 0.05, 0.05),
+    "Via3":    (0.19, 0.29, 0.05, 0.05),
+    "Via4":    (0.19, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42),
+    "TopVia2": (0.90, 1.06, 0.50, 0.50),
+}
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.40, "Metal3": 0.40, "Metal4": 0.40, "Metal5": 0.40,
+             "TopMetal1": 1.64, "TopMetal2": 2.00}
 
 # cell being drawn
 layout  = None
@@ -65,8 +82,10 @@ def snap(value):
 # ============================================================================
 
 def box(name, x0, y0, x1, y1, datatype=0):
-    shape = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-    top.shapes(layout.layer(LAYERS[name], datatype)).insert(shape)
+    """A box snapped to the grid; returns its corners."""
+    corners = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(layout.layer(LAYERS[name], datatype)).insert(pya.DBox(*corners))
+    return corners
 
 
 def hbar(name, x0, x1, y, width):
@@ -78,18 +97,35 @@ def vbar(name, x, y0, y1, width):
 
 
 def pcell(kind, x, y, rotation=0, **params):
-    """One SG13_dev PCell; float parameters are lengths in um."""
+    """One SG13_dev PCell, turned by rotation quarter turns; returns the instance.
+
+    Float parameters are lengths in um.
+    """
     values = {key: (f"{value:.6g}u" if isinstance(value, float) else value)
               for key, value in params.items()}
     cell = layout.create_cell(kind, "SG13_dev", values)
     if cell is None:
         raise RuntimeError(f"no PCell {kind} in SG13_dev")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
-    return cell
+    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
+
+
+def boxes(instance, name):
+    """Bounding boxes of the merged shapes of a placed cell on one layer."""
+    region = pya.Region(instance.cell.begin_shapes_rec(layout.layer(LAYERS[name], 0)))
+    region.merge()
+    found = []
+    for polygon in region.each():
+        b = polygon.bbox().to_dtype(layout.dbu).transformed(instance.dcplx_trans)
+        found.append((b.left, b.bottom, b.right, b.top))
+    return found
+
+
+def center(b):
+    return ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
 
 
 def via(x, y, bottom, upper):
-    """Via stack between two metals, with a pad on every metal."""
+    """Via stack between two thin metals, with a pad on every metal."""
     low, high = METALS.index(bottom), METALS.index(upper)
     for index in range(low, high + 1):
         if index == 0:
@@ -97,7 +133,46 @@ def via(x, y, bottom, upper):
         else:
             box(METALS[index], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         if index < high:
-            box(f"Via{index + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            box(CUTS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def cut_array(cut, x0, y0, x1, y1):
+    """As many cuts as fit in a box, centred in it."""
+    size, space, _, _ = CUT_RULES[cut]
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            box(cut, x, y, x + size, y + size)
+
+
+def stack(x0, y0, x1, y1, bottom, upper):
+    """Via stack filling a box from one metal to another; returns the upper pad.
+
+    A pad too narrow for its metal or for the metal above grows about its
+    centre to the wider of the two minimum widths.
+    """
+    low, high = METALS.index(bottom), METALS.index(upper)
+    pads = {}
+    for index in range(low, high + 1):
+        metal = METALS[index]
+        need = MIN_WIDTH[metal]
+        if index < high:
+            need = max(need, MIN_WIDTH[METALS[index + 1]])
+        grow = max(0.0, (need - (x1 - x0)) / 2)
+        rise = max(0.0, (need - (y1 - y0)) / 2)
+        pads[metal] = box(metal, x0 - grow, y0 - rise, x1 + grow, y1 + rise)
+    for index in range(low, high):
+        _, _, below, above = CUT_RULES[CUTS[index]]
+        lower, higher = pads[METALS[index]], pads[METALS[index + 1]]
+        cut_array(CUTS[index],
+                  max(lower[0] + below, higher[0] + above), max(lower[1] + below, higher[1] + above),
+                  min(lower[2] - below, higher[2] - above), min(lower[3] - below, higher[3] - above))
+    return pads[upper]
 
 
 def contacts(x0, x1, y):
@@ -114,6 +189,19 @@ def port(name, metal, x0, y0, x1, y1):
     for datatype in (2, 25):
         text = pya.DText(name, pya.DTrans((x0 + x1) / 2, (y0 + y1) / 2))
         top.shapes(layout.layer(LAYERS[metal], datatype)).insert(text)
+
+
+def label(name, metal, x0, y0, x1, y1):
+    """Pin shape and text of a port on metal already drawn."""
+    pin = pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
+    top.shapes(layout.layer(LAYERS[metal], 2)).insert(pin)
+    text = pya.DText(name, pya.DTrans(pin.center().x, pin.center().y))
+    top.shapes(layout.layer(LAYERS[metal], 25)).insert(text)
+
+
+def ptap(x0, y0, x1, y1):
+    """ptap1 filling a box; returns its Metal1."""
+    return boxes(pcell("ptap1", x0, y0, w=snap(x1 - x0), l=snap(y1 - y0)), "Metal1")[0]
 
 
 def ntap_strip(x0, x1, y):
@@ -152,7 +240,7 @@ class Mos:
 
     def __init__(self, name, x, y, w=None, ng=None, gate=True, dummies=0):
         kind, total, length, fingers = devices[name]
-        self.kind, self.l = kind, length
+        self.name, self.kind, self.l = name, kind, length
         self.ng = (fingers if ng is None else ng) + 2 * dummies
         self.wf = snap((total if w is None else w) / (self.ng - 2 * dummies))
         self.w = self.wf * self.ng
@@ -217,6 +305,57 @@ class Mos:
         box("Metal1", self.gates[0] - 0.13, y_bar + 0.05, self.gates[-1] + 0.13, y_bar + 0.35)
         self.gate_span = (self.gates[0], self.gates[-1])
         return y_bar + 0.2
+
+    def tracks(self, gate="bottom"):
+        """Lower and upper Metal2 track spans inside the fingers.
+
+        The tracks keep 1 um apart and 0.8 um from the gate side, which cuts
+        the coupling between source, drain and gate tracks.
+        """
+        near, far, gap = 0.8, 0.3, 1.0
+        height = (self.wf - near - far - gap) / 2
+        first = self.y + (near if gate == "bottom" else far)
+        return (first, first + height), (first + height + gap, first + 2 * height + gap)
+
+    def track(self, columns, y0, y1):
+        """Via1 arrays from the columns to a Metal2 track between y0 and y1."""
+        for x in columns:
+            box("Metal1", x - 0.105, y0, x + 0.105, y1)
+            cut_array("Via1", x - 0.095, y0 + 0.05, x + 0.095, y1 - 0.05)
+        return box("Metal2", min(columns) - 0.25, y0, max(columns) + 0.25, y1)
+
+    def run_out(self, columns, y):
+        """Metal1 from each column out of the diffusion to y."""
+        for x in columns:
+            if y < self.y:
+                box("Metal1", x - 0.08, y, x + 0.08, self.y)
+            else:
+                box("Metal1", x - 0.08, self.top, x + 0.08, y)
+
+    def gate_strap(self, side, track=0.9):
+        """Contacted poly bar over every gate on one side, with a Metal1 bar.
+
+        With a track, Via1 takes the bar to a Metal2 track that reaches
+        track um past it. Returns the track, or the Metal1 bar without one.
+        """
+        half = self.l / 2
+        left, right = self.gates[0] - half - 0.10, self.gates[-1] + half + 0.10
+        if side == "bottom":
+            poly, metal, edge = (self.y - 0.70, self.y - 0.18), (self.y - 0.62, self.y - 0.26), self.y - 0.26
+            far = edge - (track or 0)
+        else:
+            poly, metal, edge = (self.top + 0.18, self.top + 0.70), (self.top + 0.26, self.top + 0.62), self.top + 0.26
+            far = edge + (track or 0)
+        box("GatPoly", left, poly[0], right, poly[1])
+        middle = (poly[0] + poly[1]) / 2
+        for x in self.gates:
+            box("Cont", x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
+        self.gate_metal = box("Metal1", self.cols[0] - 0.08, metal[0], self.cols[-1] + 0.08, metal[1])
+        if not track:
+            return self.gate_metal
+        cut_array("Via1", left + 0.05, metal[0] + 0.05, right - 0.05, metal[1] - 0.05)
+        self.gate_track = box("Metal2", left, edge, right, far)
+        return self.gate_track
 
     def tie_dummies(self):
         """Contacts the dummy gates on the far side, into the supply rails."""
