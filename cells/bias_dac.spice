@@ -83,8 +83,8 @@ xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 24/7
 * The comparator reference is the fraction a of iref, set by the width of
 * xmcmp and xmccmp alone (a = w / 240 um). Retune it here.
 
-xmcmp     ncmp     nmir     vss      vss  sg13_lv_nmos w=248.8u l=4u ng=16  $ a = 1.037
-xmccmp    icmp     ncasc    ncmp     vss  sg13_lv_nmos w=248.8u l=1u ng=16
+xmcmp     ncmp     nmir     vss      vss  sg13_lv_nmos w=256.0u l=4u ng=16  $ a = 1.067
+xmccmp    icmp     ncasc    ncmp     vss  sg13_lv_nmos w=256.0u l=1u ng=16
 
 * The icmp cascode leaves saturation whenever the comparator's sum node is
 * driven low, and its gate charge kicked the iref line and every DAC cascode

@@ -33,9 +33,9 @@ Xcmp    ia ib icmp search strobe cmp vdd vss
 * coils, Q = 10 at 4 GHz, outside the drawn core
 * Lg, Lsh and Lse are centred on the extracted lna_core. Ls keeps 0.48 nH
 * because Rsb and the replica's source resistors copy its DC resistance.
-Xlg     lg_a    gate    coil_q10  l=1.65n   $ input match, NF at ss_hot
+Xlg     lg_a    gate    coil_q10  l=1.7n    $ input match, NF at ss_hot
 Xls     ls      vss     coil_q10  l=0.48n   $ real part of the input
-Xlsh    lsh     vdd     coil_q10  l=4.9n    $ tunes the extracted cascode drain
-Xlse    lse_a   lse_b   coil_q10  l=5.4n    $ peaks the follower gate at 4.85 GHz
+Xlsh    lsh     vdd     coil_q10  l=5.3n    $ tunes the drain to the low band edge
+Xlse    lse_a   lse_b   coil_q10  l=4.4n    $ peaks the follower gate above the band
 
 .ends uwb_lna_open
