@@ -70,9 +70,9 @@ xdbit3    vdd      code3_n  obit3    vss  sg13_lv_nmos w=48u  l=0.13u ng=8
 * The core copies the vbp diode for its follower sink, and xmvcas copies it
 * for vcas, so every copy is drawn from the same unit. The diode's finger
 * count centres the trim range: with 28 fingers each 24-finger copy carries
-* 6/7 I_t, the typical part settles near code 4, code 15 still reaches slow
-* MOS with bcs passives at 1.08 V and -40 C, and the fast, hot, wcs end rests
-* on code 0.
+* 6/7 I_t. With a = 1.067 the typical part settles on code 5, slow MOS with
+* bcs passives at 1.08 V and -40 C reaches code 15, and the hot, wcs end
+* rests on code 0 or 1.
 
 xmvbp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=280u l=1u ng=28
 xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 24/7 I_t into Mb
