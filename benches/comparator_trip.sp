@@ -37,7 +37,7 @@ Rsa      sa     0      10meg
 XMcb     ib     casg   sb    0    sg13_lv_nmos  w=340u   l=0.13u   ng=85
 Ib       sb     0      dc {ia_dc + 52 * icmp_dc * (1 + margin)}
 Rsb      sb     0      10meg
-XMccmp   icmp   casg   ncmp  0    sg13_lv_nmos  w=256u   l=1u      ng=16
+XMccmp   icmp   casg   ncmp  0    sg13_lv_nmos  w=260u   l=1u      ng=16
 Icmp     ncmp   0      dc {icmp_dc}
 Rcmp     ncmp   0      10meg
 

@@ -74,7 +74,7 @@ xdbit3    vdd      code3_n  obit3    vss  sg13_lv_nmos w=48u  l=0.13u ng=8
 * bcs passives at 1.08 V and -40 C reaches code 15, and the hot, wcs end
 * rests on code 0 or 1.
 
-xmvbp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=280u l=1u ng=28
+xmvbp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=220u l=1u ng=22
 xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 24/7 I_t into Mb
 
 * ----------------------------------------------------------------------------
@@ -83,8 +83,8 @@ xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 24/7
 * The comparator reference is the fraction a of iref, set by the width of
 * xmcmp and xmccmp alone (a = w / 240 um). Retune it here.
 
-xmcmp     ncmp     nmir     vss      vss  sg13_lv_nmos w=256.0u l=4u ng=16  $ a = 1.067
-xmccmp    icmp     ncasc    ncmp     vss  sg13_lv_nmos w=256.0u l=1u ng=16
+xmcmp     ncmp     nmir     vss      vss  sg13_lv_nmos w=260u l=4u ng=16  $ a = 1.083
+xmccmp    icmp     ncasc    ncmp     vss  sg13_lv_nmos w=260u l=1u ng=16
 
 * The icmp cascode leaves saturation whenever the comparator's sum node is
 * driven low, and its gate charge kicked the iref line and every DAC cascode

@@ -25,7 +25,7 @@ DEVICES = {
     "xmbit1":   ("nmos",    95.04,   4.0,    6),
     "xmbit2":   ("nmos",   190.08,   4.0,   12),
     "xmbit3":   ("nmos",   380.16,   4.0,   24),
-    "xmcmp":    ("nmos",    256.0,   4.0,   16),
+    "xmcmp":    ("nmos",    260.0,   4.0,   16),
     "xmrefn":   ("nmos",    240.0,   4.0,   15),
     "xmpsink":  ("nmos",    120.0,   4.0,    8),
     # cascodes
@@ -35,7 +35,7 @@ DEVICES = {
     "xmcbit1":  ("nmos",    95.04,   1.0,    6),
     "xmcbit2":  ("nmos",   190.08,   1.0,   12),
     "xmcbit3":  ("nmos",   380.16,   1.0,   24),
-    "xmccmp":   ("nmos",    256.0,   1.0,   16),
+    "xmccmp":   ("nmos",    260.0,   1.0,   16),
     "xmcrefn":  ("nmos",    240.0,   1.0,   15),
     "xmcpsink": ("nmos",    120.0,   1.0,    8),
     # steering switches
@@ -57,7 +57,7 @@ DEVICES = {
     "xinv3p":   ("pmos",      1.0,  0.13,    1),
     "xinv3n":   ("nmos",      0.5,  0.13,    1),
     # output mirror and references
-    "xmvbp":    ("pmos",    280.0,   1.0,   28),
+    "xmvbp":    ("pmos",    220.0,   1.0,   22),
     "xmvg":     ("pmos",    960.0,   1.0,   96),
     "xmpref":   ("pmos",     40.0,   2.0,    4),
     "xmrefp":   ("pmos",     80.0,   2.0,    8),
