@@ -392,13 +392,13 @@ S11 in dB. Attempts 1 and 2 ranked the changes on a scratch deck that held
 gm1 R(Rpar) at its tt value in place of the search. Attempt 3 is the lna
 bench on the schematic.
 
-=======  ================================================  ====================  ====================
-Attempt  Change                                            tt                    ss_hot
-=======  ================================================  ====================  ====================
-1        M3 32 fingers, Msk 184, Rsk 18 ohm, Cin 3 pF      11.81 / 4.06 / -8.30  9.67 / 5.25 / -7.15
-2        M3 22, Msk 216, Rsk 10 ohm, Cin 8.3 pF, Rpar 130  12.38 / 3.19 / -11.01 11.53 / 4.07 / -9.09
-3        I_nom 150 uA by finger count, Rpar 142, coils     12.36 / 3.35 / -10.73 12.25 / 3.89 / -9.36
-=======  ================================================  ====================  ====================
+=======  ================================================  =====================  ====================
+Attempt  Change                                            tt                     ss_hot
+=======  ================================================  =====================  ====================
+1        M3 32 fingers, Msk 184, Rsk 18 ohm, Cin 3 pF      11.81 / 4.06 / -8.30   9.67 / 5.25 / -7.15
+2        M3 22, Msk 216, Rsk 10 ohm, Cin 8.3 pF, Rpar 130  12.38 / 3.19 / -11.01  11.53 / 4.07 / -9.09
+3        I_nom 150 uA by finger count, Rpar 142, coils     12.36 / 3.35 / -10.73  12.25 / 3.89 / -9.36
+=======  ================================================  =====================  ====================
 
 Attempt 2 drew 13.5 mW at tt. Attempt 3 kept 1.20 dB on the floor (ff_cold),
 0.61 dB on NF and 1.36 dB on S11 (ss_hot) on the schematic, with ss_hot on the
@@ -470,34 +470,115 @@ tt's, 11.60 dB. The 0.5 dB margin on the floor is met at every corner. A 21
 or 20-finger diode raised S21 at 4 GHz at tt over 13.2 dB or left the search
 on code 0 at tt.
 
+2.6 Trim centring and the hot end of the band
+---------------------------------------------
+
+The trim range was to be re-centred so that the typical part settles at code
+4 or lower, the band flattened to 1 dB of ripple at every corner, and every
+corner and crossing held over 20 samples with 0.3 dB to spare. The figures
+are floor / ripple / S21 at 4 GHz / NF in dB from the lna bench on the merged
+extracted netlists (signoff sim, no mismatch unless stated).
+
+=======  ========================================================  ===========================  ===========================
+Attempt  Change                                                    tt                           ss_hot
+=======  ========================================================  ===========================  ===========================
+1        vbp diode 28 fingers (6/7 I_t a copy), old coils          11.74 / 1.48 / 13.22 / 3.51  10.04 / 2.06 / 12.07 / 4.70
+2        coils Lg 1.7, Lsh 5.3, Lse 4.4 nH, a = 1.067, 28 fingers  12.12 / 0.94 / 13.06 / 3.31  10.34 / 1.92 / 12.18 / 4.38
+3        diode scanned from 22 to 28 fingers with those coils      in the table below           in the table below
+=======  ========================================================  ===========================  ===========================
+
+Attempt 1 (commit 9fec912) put tt on code 4 and ss_hot on its trip instead
+of above it. At 105 C with wcs passives R(Rpar) is 1.41 times tt's, so the
+trim gives 29% less gm1. The drain tank narrows with it, the follower loses
+1.4 dB more than at tt (-7.6 against -6.2 dB from g3 to the output), and NF
+follows gm1, so ss_hot missed both s21_band and nf_band. Between attempts 1
+and 2, core changes were tried on edited merged netlists with held codes and
+not taken: Rse at 0.3 to 3 times, C1, Cc, Msk at 0.6 to 1.6 times, M3 at 22
+to 40 fingers, M2 at 24 to 80 fingers with M4 at a tenth, Rfb1 and Rfb2 at
+0.8 and 1.25 times, Rpar at 1.03 to 1.07 times and a DC-coupled follower.
+None took ss_hot's ripple under 1.6 dB or its floor over 10.5 dB at code 0,
+and the flatter sets for tt needed the DC coupling, which leaves the sink of
+the slow, cold, bcs crossing 43 mV. Attempt 2 (commit c55d545) tunes the
+drain lower and peaks g3 above the band, which flattens tt, ss_cold and
+ff_cold to 1 dB or less, and raises a so that tt keeps 13.06 dB.
+
+Attempt 3 held those coils and scanned the vbp diode. Every hot corner with
+typical or wcs passives rests on code 0, where the trim cannot act, so the
+code 0 current sets both the least floor (ss_hot and typical MOS at 1.08 V
+and 105 C) and the most gain (fast MOS at 1.32 V, 105 C, wcs):
+
+=======  ==========  ====================  ====================  ==============================
+Diode    tt code     ss_hot floor / NF     tt_108_hot floor      ff_132_hot_wcs S21 at 4 GHz
+=======  ==========  ====================  ====================  ==============================
+28       5           10.34 / 4.38          not run               13.06
+26       4           10.10 / 4.46          not run               13.61
+25       3           10.40 / 4.36          not run               13.89
+24       3           10.69 / 4.26          not run               14.17
+23       2           10.99 / 4.17          not run               14.45
+22       2           11.29 / 4.07          10.99                 14.73
+=======  ==========  ====================  ====================  ==============================
+
+Every row keeps a = 1.067. At 28 fingers the raised a also lifted ss_hot to
+code 1. Only the 22-finger
+diode holds ss_hot's floor over 11 dB, and a 21-finger diode would take the
+fast, hot, wcs crossing to about 15.0 dB. At code 0 the gain of that crossing
+lies 1.66 dB over ss_hot's: 1.0 dB is the process at one current, and
+0.65 dB the supply, because the vcas copy is in triode at 1.08 V (section
+1.17) and M1's current rises 7% with its Vds from 1.08 to 1.32 V. With
+ss_hot's 1.85 dB of ripple that leaves about 0.25 dB of the 11 to 15 dB
+window for the margins at both ends. The design keeps the 22-finger diode,
+with the typical part on code 2 (within the code 4 or lower that the
+centring allows) and a = 1.083, which puts tt's trip in the middle of code 2
+(tt stays on code 2 for xmcmp fingers from 15.975 to 16.525 um; 16.25 um is
+drawn).
+
+With that design (commit a3bffc9), over 20 samples: the floor reads 11.50 dB
+at tt, 12.12 at ss_cold, 11.08 at ss_hot and 11.86 at ff_cold at the worst
+sample, so every corner holds 11 dB but ss_hot keeps 0.08 dB, not the 0.3 dB
+aimed for. ss_hot's ripple stays at 1.85 dB, and typical MOS and passives
+at 1.08 V and 105 C read 10.99 dB without mismatch and 10.80 dB at the worst
+of 20 samples, under 11 dB. Both stand in signoff/pending. A trip that rises
+with temperature, or a code 0 current that does not rise with the supply,
+would open the hot end. Neither was built: Rref and Rpar are both rsil, so
+a degeneration of the replica in rsil cancels its own tempco, and the
+kit's other resistors move the trip the wrong way.
+
+2.7 Trim spread
+---------------
+
+gm1 R(Rpar) was aimed at 2.5% at one sigma at tt and ff_cold over 20
+samples. With the 8-unit pair merged into one draw a side it read 4.1% at
+tt. The 26-unit pair (section 1.26) cut the replica's own share to 1.1%, and
+the figure to 3.6% at tt and 3.0% at ff_cold with the trip near a code edge
+(commit 4abfdc5). With the trip centred in code 2 it reads 3.1% at tt and
+2.6% at ff_cold (commit a3bffc9). The rest is the code step (about 6% of
+gm1 R(Rpar) at tt's code, which the search truncates) and M1's own dl draw,
+which the trim does not see (1.9% at a fixed code). 3% is therefore carried
+into the worst-sample margins, and the row gm1_rpar_spread stands in
+signoff/pending.
+
 3. Crossings
 ============
 
-The lna bench is run outside CI at each crossing of the specification's
-ranges (make crossings, which runs `signoff sim signoff/crossings.toml lna
---corner NAME`, where every corner's settings are given). The figures below
-are from the merged extracted netlists of every block with the 22-finger vbp
-diode, run at the commit that adopted it. S21 and NF are the worst over 3.1
-to 4.85 GHz, margins are Vds less Vdsat in mV.
+The lna bench runs outside CI at every crossing of the specification's
+ranges (make crossings: ss, tt and ff MOS, 1.08 and 1.32 V, -40 and 105 C,
+wcs and bcs passives, tt with typical passives at the four supply and
+temperature ends, and iref 10% off at four corners), from the corners of
+signoff/crossings.toml. S21 and NF are the worst over 3.1 to 4.85 GHz.
 
-==================  ================================  ====  =========  =========  =====  ======  ==========  ============
-Corner              Settings                          Code  S21 (dB)   S21 4 GHz  NF     S11     M1 / Msk    gm1 R(Rpar)
-==================  ================================  ====  =========  =========  =====  ======  ==========  ============
-ss_cold_bcs         ss, 1.08 V, -40 C, bcs passives   9     11.71      12.70      2.78   -11.45  97 / 53     9.23
-ss_hot_bcs          ss, 1.08 V, 105 C, bcs passives   2     11.19      12.70      4.16   -9.36   136 / 100   9.56
-ff_hot_low          ff, 1.08 V, 105 C, typ. passives  0     12.18      13.75      3.97   -9.10   177 / 206   11.11
-ff_cold_wcs         ff, 1.32 V, -40 C, wcs passives   1     11.95      13.33      2.97   -10.28  170 / 433   9.17
-tt_iref_low         tt, iref 10% low                  2     11.50      12.98      3.59   -9.65   171 / 282   9.18
-tt_iref_high        tt, iref 10% high                 0     11.57      13.05      3.57   -9.68   173 / 280   9.26
-ff_cold_iref_low    ff_cold, iref 10% low             8     11.99      13.01      2.81   -11.49  187 / 368   9.15
-ss_hot_iref_high    ss_hot, iref 10% high             0     12.49      14.33      3.90   -8.99   156 / 105   12.28
-==================  ================================  ====  =========  =========  =====  ======  ==========  ============
+.. Table crossings, generated by doc/make_tables.py from a sign-off run: edit the generator.
+.. End of table crossings.
 
-Every crossing meets the rows, so none is kept as a corner. The slow, cold
-crossing settles at code 9, with six codes to spare, and keeps 53 mV on the
-follower sink (section 1.10). ss_hot_bcs keeps the least floor, 0.19 dB, as
-before the diode change. The ranges are crossed one corner each and without
-mismatch, so the crossings carry no margin of their own.
+The cold crossings hold 0.6 to 0.9 dB of ripple and settle inside the
+range, the slow, cold, bcs crossing on code 11. Every crossing at 105 C with
+typical or wcs passives rests on code 0. Typical MOS and passives at 1.08 V
+and 105 C hold the least floor, and the fast, hot, wcs crossing the most
+gain, and both are rows of signoff/crossings.toml over 20 samples. The
+settle bench over 20 samples (signoff sim at commit a3bffc9) reads 14.59 to
+14.88 dB at ff_132_hot_wcs, inside the 15 dB ceiling by 0.12 dB, and 12.13
+to 12.89 dB at ss_132_hot_bcs, the crossing of the lowest S21 at 4 GHz. The
+lna bench over 20 samples at tt_108_hot reads 10.80 to 11.17 dB, with 11 of
+the 20 samples under 11 dB.
 
 4. Model and Trim Blocks on the Extracted Layouts
 ==================================================
