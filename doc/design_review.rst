@@ -29,6 +29,12 @@ R24.
 Rows R25 and R26 are changes made once every block was drawn, each checked
 by simulation on the merged extracted netlists.
 
+The revision for the crossings, the trim's accuracy, the assembled macro and
+a standby mode was read by one reviewer by hand calculation, with the
+measured state of the merged extracted netlists. Its five findings are R27
+to R31. R28 to R30 concern the standby mode, which is not built yet, so no
+row covers them.
+
 2. Findings
 ===========
 
@@ -207,8 +213,8 @@ The findings are listed below with their severity.
      - Mb runs at M1's current density over 12 fingers (sigma Vth 1.6 mV),
        with Rsb scaled to match. ss_hot rests on the code 0 rail with gm
        above its target.
-     - Project row s21_band_ss_hot_mismatch (lna bench, 20 samples at
-       ss_hot) and row s21_settled at ss_hot.
+     - Project row s21_band_mismatch (lna bench, 20 samples at
+       every corner) and row s21_settled at ss_hot.
    * - R22
      - Re-centring Lsh does not recover the capacitance that the layout adds
        at the cascode drain (about 0.06 dB a 10 fF stays lost), and ss_hot
@@ -247,7 +253,7 @@ The findings are listed below with their severity.
      - The fingers of each extracted device are merged into one instance of
        m fingers (layout/merge_fingers.py), and every row of the macro runs
        the merged netlists, which signoff matches against the schematics.
-     - Rows s21_band_ss_hot_mismatch and s21_settled on the merged
+     - Rows s21_band_mismatch and s21_settled on the merged
        netlists, the merge's own tests, and the per-finger against merged
        AC comparison in the design notes.
    * - R26
@@ -257,5 +263,47 @@ The findings are listed below with their severity.
      - serious
      - The vbp diode of bias_dac has 22 fingers, so that Mb, the follower
        sink and the vcas diode all carry 12/11 of their earlier current.
-     - Rows s21_band_ss_hot_mismatch and power, row dac_law of bias_dac
+     - Rows s21_band_mismatch and power, row dac_law of bias_dac
        against 48/11 I_nom, and the crossing runs of make crossings.
+   * - R27
+     - Centring the typical part at code 6 rails the slow, cold, bcs
+       crossing at code 15, about 11.0 dB on the worst of 20 samples,
+       because the crossings need about 3.3:1 of current against the DAC's
+       2.67:1.
+     - serious
+     - The typical part sits on code 2 (a = 1.083, trip in the middle of
+       the code), the slow, cold, bcs crossing settles on code 11 and every
+       hot corner with typical or wcs passives rests on code 0. A centring at
+       code 4 or 5 (28-finger vbp diode) was built and left ss_hot at
+       10.34 dB, so the diode stays at 22 fingers.
+     - The grid of make crossings and the rows s21_settled_ff_132_hot_wcs
+       and s21_band_tt_108_hot of signoff/crossings.toml, the second
+       pending (design notes, sections 2.6 and 3).
+   * - R28
+     - Wake-up from standby takes 0.6 to 0.8 us, as M1's gate recharges
+       through Rbias after the reference mirror.
+     - serious
+     - Open: the standby mode is not built.
+     - None yet.
+   * - R29
+     - A standby request during the search leaves a wrong code, and en
+       pulses shorter than the search restart it for ever.
+     - serious
+     - Open: the standby mode is not built.
+     - None yet.
+   * - R30
+     - Standby current read at the bench's wait reads the decay of the
+       sink's gate, not the leakage.
+     - moderate
+     - Open: the standby mode is not built.
+     - None yet.
+   * - R31
+     - Doubling the replica gives about 3.0% of gm1 R(Rpar), over the 2.5%
+       aimed for, because dl and dw are drawn once an instance.
+     - moderate
+     - 26 units a side, each on its own source resistor so that the merged
+       netlist keeps 26 draws a side, N = 52, comparator diodes doubled.
+       The figure reads 3.1% at tt and 2.6% at ff_cold, the rest being the
+       code step and M1's own draw, so 3% is carried into the margins.
+     - Row gm1_rpar_spread (pending), the band floor rows over 20 samples
+       and s21_settled.
