@@ -8,8 +8,8 @@
 * code held from DC sources behind the kit buffers
 .param hold=1 code_hold=0
 
-* 24/7 I_t into Mb, and I_t = (9 + code)/15 of I_nom = 150 uA
-.csparam vg_full_ua={24 / 7 * 150}
+* 48/11 I_t into Mb, and I_t = (9 + code)/15 of I_nom = 150 uA
+.csparam vg_full_ua={48 / 11 * 150}
 
 * ============================================================================
 * Supplies and reference

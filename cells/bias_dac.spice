@@ -68,20 +68,23 @@ xdbit3    vdd      code3_n  obit3    vss  sg13_lv_nmos w=48u  l=0.13u ng=8
 * Output mirror
 * ----------------------------------------------------------------------------
 * The core copies the vbp diode for its follower sink, and xmvcas copies it
-* for vcas, so every copy is drawn from the same unit. The diode's finger
-* count centres the trim range: with 28 fingers each 24-finger copy carries
-* 6/7 I_t. With a = 1.067 the typical part settles on code 5, slow MOS with
-* bcs passives at 1.08 V and -40 C reaches code 15, and the hot, wcs end
-* rests on code 0 or 1.
+* for vcas, so every copy is drawn from the same unit. The diode has two
+* fingers fewer than a 24-finger copy, so each copy carries 12/11 I_t. Its
+* finger count sets the code 0 current, on which every hot corner with
+* typical or wcs passives rests: ss_hot's band floor needs 22 fingers or
+* fewer, and fast MOS at 1.32 V, 105 C with wcs passives reaches the 15 dB
+* ceiling at 21. A 28-finger diode put the typical part on code 4 and ss_hot
+* at 10.3 dB.
 
 xmvbp     vbp      vbp      vdd      vdd  sg13_lv_pmos w=220u l=1u ng=22
-xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 24/7 I_t into Mb
+xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 48/11 I_t into Mb
 
 * ----------------------------------------------------------------------------
 * Replica and comparator references
 * ----------------------------------------------------------------------------
 * The comparator reference is the fraction a of iref, set by the width of
-* xmcmp and xmccmp alone (a = w / 240 um). Retune it here.
+* xmcmp and xmccmp alone (a = w / 240 um). Retune it here. tt stays on code 2
+* for fingers from 15.975 to 16.525 um, and 16.25 um sits in the middle.
 
 xmcmp     ncmp     nmir     vss      vss  sg13_lv_nmos w=260u l=4u ng=16  $ a = 1.083
 xmccmp    icmp     ncasc    ncmp     vss  sg13_lv_nmos w=260u l=1u ng=16
@@ -104,12 +107,12 @@ xmrefp    irefp    pref     vdd      vdd  sg13_lv_pmos w=80u  l=2u ng=8   $ Rref
 * ----------------------------------------------------------------------------
 * Cascode bias
 * ----------------------------------------------------------------------------
-* vcas is a copy of 6/7 I_t through one finger of M2 on a source resistor. The
+* vcas is a copy of 12/11 I_t through one finger of M2 on a source resistor. The
 * finger runs at M2's current density with M2's source-bulk voltage, so M1's
 * Vds follows the drop across xrcas. An rsil drop at I_t scales as Id/gm of
 * M1 under the trim, which tracks M1's Vdsat.
 
-xmvcas    vcas     vbp      vdd      vdd  sg13_lv_pmos w=240u l=1u ng=24  $ 6/7 I_t
+xmvcas    vcas     vbp      vdd      vdd  sg13_lv_pmos w=240u l=1u ng=24  $ 12/11 I_t
 xmcasn    vcas     vcas     ncas     vss  sg13_lv_nmos w=3.45u l=0.13u ng=1 $ M2's current density
 xrcas     ncas     vss      vss           rsil w=1u l=420u b=0
 

@@ -61,8 +61,8 @@ XRg3    vdd     g3      vss           rppd    w=0.50u    l=38.65u   b=0
 XM3     vdd     g3      src     vss   sg13_lv_nmos  w=88.00u    l=0.13u   ng=22
 
 * sink bias
-* XMsp is a 24-finger copy of the 28-finger vbp diode in bias_dac, so it
-* carries 6/7 I_t. The sink mirrors its own long-L diode, whose
+* XMsp is a 24-finger copy of the 22-finger vbp diode in bias_dac, so it
+* carries 12/11 I_t. The sink mirrors its own long-L diode, whose
 * degeneration cuts its noise.
 XMsp    vsk     vbp     vdd     vdd   sg13_lv_pmos  w=240u      l=1u      ng=24
 XMsd    vsk     vsk     ssd     vss   sg13_lv_nmos  w=24.00u    l=0.50u   ng=6
