@@ -94,6 +94,8 @@ ROWS = (
     ("iip3_model_code4", "Model IIP3 error at code 4 (dB)",       "-1 to 1",        2, CORNERS),
     ("nf_ss_hot_band_edge", "NF at ss_hot, project row (dB)",     "<= 4.5",         2, ("ss_hot",)),
     ("s21_band_mismatch", "S21 floor, 20 samples (dB)",       ">= 11",          2, CORNERS),
+    ("s21_ripple",      "In-band S21 ripple (dB)",                "<= 1",           2, CORNERS),
+    ("gm1_rpar_spread", "gm1 R(Rpar), sigma over mean, 20 samples", "<= 0.025",     3, ("tt", "ff_cold")),
     ("tester_check",    "Failed steps of the tester's check",     "0",              0, ("tt", "ss_hot")),
 )
 
@@ -115,7 +117,8 @@ def read_values(path):
     if not lines or not {"row", "where", "value", "netlist"} <= set(lines[0]):
         raise SystemExit(f"{path}: not a values table")
     for line in lines:
-        corner = line["where"].split(" ")[0].split("_sample_")[0]
+        # "tt", "tt_sample_3" or "tt, sigma/mean of 20 samples"
+        corner = line["where"].split(",")[0].split(" ")[0].split("_sample_")[0]
         try:
             number = float(line["value"])
         except ValueError:

@@ -20,6 +20,7 @@ def test_samples_pool_by_corner():
     assert sorted(values["s21_settled"]["tt"]) == [12.60, 13.40]
     assert values["s21_settled"]["ss_hot"] == [11.90]
     assert netlists["s21_band"] == {"extracted"}
+    assert values["gm1_rpar_spread"] == {"tt": [0.0312]}
 
 
 @pytest.mark.parametrize("numbers", [[12.60, 13.40], [13.40, 12.60]])

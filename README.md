@@ -22,22 +22,27 @@ A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an 
 
 ## Results
 
-Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), with zero DRC errors, an LVS match and one row of its own in its configuration of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml simulates the extracted netlists of all four blocks, with the parallel fingers of each device merged into one instance (`make merged`), and the kit buffers that stand for the logic's pins. The figures below come from the sign-off run in the clean-clone CI run of commit 0b25c66 (`signoff run` of every configuration, SIGNOFF PASS on all five), on those merged extracted netlists, the worst over the four corners.
+Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), with zero DRC errors, an LVS match and one row of its own in its configuration of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml and signoff/crossings.toml simulates the extracted netlists of all four blocks, with the parallel fingers of each device merged into one instance (`make merged`), and the kit buffers that stand for the logic's pins. The figures below come from the sign-off run in the clean-clone CI run of commit 5875406 (`signoff run` of every configuration: SIGNOFF PASS on the four blocks, SIGNOFF OPEN on uwb_lna and crossings with only items of signoff/pending failing), on those merged extracted netlists, the worst over the four corners.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| S21, 3.1 to 4.85 GHz | at least 11 dB | 11.60 dB (ss_hot: 11.85 dB, 11.64 dB over 20 mismatch samples) | tt |
-| NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.09 dB | ss_hot |
-| S11, 3.1 to 4.85 GHz | at most -8 dB | -8.81 dB | ss_hot |
-| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 19.6 / 0.65 | tt / ss_hot |
-| S21 at 4 GHz after the trim, 20 samples a corner | 11 to 15 dB | 12.22 to 14.18 dB | ff_cold, ss_cold |
-| S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 13.08 dB (code 1) | tt |
-| Burst gain after power-up and trim | at least 11 dB | 12.89 dB (13.00 dB at tt) | ff_cold |
-| Supply power after trim | at most 14 mW at tt | 12.20 mW | tt |
-| Model S21 against the transistors at 4 GHz | within 0.5 dB | 0.171 dB | ss_cold |
+| S21, 3.1 to 4.85 GHz | at least 11 dB | 11.29 dB (11.08 dB at the worst of 20 mismatch samples) | ss_hot |
+| NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.07 dB | ss_hot |
+| S11, 3.1 to 4.85 GHz | at most -8 dB | -9.16 dB | ss_hot |
+| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 20.9 / 0.65 | tt / ss_hot |
+| S21 at 4 GHz after the trim, 20 samples a corner | 11 to 15 dB | 12.48 to 13.77 dB | tt, ss_cold |
+| S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 13.06 dB (code 2) | tt |
+| Burst gain after power-up and trim | at least 11 dB | 12.92 dB (12.99 dB at tt) | ff_cold |
+| Supply power after trim | at most 14 mW at tt | 13.45 mW | tt |
+| Model S21 against the transistors at 4 GHz, all 16 codes | within 0.5 dB | 0.251 dB | ss_hot |
+| Model IIP3 at code 4, outside the fit | within 1 dB | -0.81 dB | ss_cold |
+| In-band S21 ripple | at most 1 dB | 1.85 dB, open (0.94 dB at tt) | ss_hot |
+| gm1 R(Rpar), sigma over mean, 20 samples | at most 2.5% | 3.1%, open (2.6% at ff_cold) | tt |
+| S21 at 4 GHz, 20 samples, fast MOS, 1.32 V, 105 C, wcs | 11 to 15 dB | 14.59 to 14.88 dB | crossing |
+| S21, 3.1 to 4.85 GHz, 20 samples, tt, 1.08 V, 105 C | at least 11 dB | 10.80 dB, open | crossing |
 | Tester's trim check on the pins | no failed step | none failed | tt, ss_hot |
 
-The datasheet gives every row at every corner, the curves, the settled spread, the supply current against code, the model's parameters and the tester's check, each from that run. The crossings of the ranges (make crossings, run outside CI on the merged extracted netlists that commit 0b25c66 builds) all meet the rows. The open items, printed by CI from signoff/pending, are the missed NF and IIP3 stretch rows at ss_hot, which gate nothing. The clean-clone CI run of commit 0b25c66 took 7.0 minutes on 8 cores. The Design Notes give the failures met, the attempts at the margin, the crossings, the replica's share of the settled spread and the run time.
+The datasheet gives every row at every corner, the curves, the settled spread, the supply current against code, the model's parameters and the tester's check, each from that run, and the whole grid of crossings of the ranges (`make crossings` at commit a3bffc9, whose circuits commit 5875406 keeps). Every locked row holds at every corner. The open items, printed by CI from signoff/pending, are the band's ripple at ss_hot, the trim's spread, the band floor at typical MOS, 1.08 V and 105 C, and the NF stretch row. Every hot corner with typical or wcs passives rests on trim code 0, where the trim no longer acts: the Design Notes (sections 2.6 and 2.7) give the attempts and why the hot end of the window holds so little. The clean-clone CI run of commit 5875406 took 24.0 minutes on 8 cores.
 
 ![S21, S11 and NF at each corner](doc/plots/rf_curves.png)
 
@@ -53,16 +58,18 @@ The whole circuit at the typical corner (power-up, trim search with the logic in
 
     make typical
 
+It judges the rows at tt without mismatch; the rows over 20 samples run in the tests.
+
 The tests, which CI runs through `.ci/run`: every configuration in signoff/ through `signoff run`, then the project's own tests:
 
     make test
 
-`make all` draws the blocks, extracts each with `signoff extract` and merges the parallel fingers of every device into one instance (build/merged/, which every row of the macro simulates). Outside CI, `make crossings` runs the lna bench at the crossings of the ranges, and `make mismatch-share` runs the settle bench with mismatch in some blocks only.
+`make all` draws the blocks, extracts each with `signoff extract` and merges the parallel fingers of every device into one instance (build/merged/, which every row of the macro simulates). Outside CI, `make crossings` runs the lna bench on the whole grid of crossings of the ranges (the corners of signoff/crossings.toml, whose rows at the crossings nearest the limits CI runs), and `make mismatch-share` runs the settle bench with mismatch in some blocks only. `make replica-reference` writes benches/replica_reference.txt, the schematic currents that the replica row of gm_replica holds the drawn pair to; the row fails when the file no longer matches its sources.
 
 After a sign-off run, the model's parameter files, the datasheet's tables and its plots are written from its folder:
 
     make model-parameters
-    python3 doc/make_tables.py build/signoff/uwb_lna build/crossings "the sign-off run of commit NNNNNNN"
+    python3 doc/make_tables.py build/signoff/uwb_lna build/crossings "the sign-off run of commit NNNNNNN" "the runs of make crossings at commit NNNNNNN"
     make plots
 
 ## Layout of the repository
