@@ -577,3 +577,26 @@ def test_series_chain_refuses_a_branch_a_port_or_a_missing_end():
         rfmeas.series_chain(NETLIST, "lna_core", "rsil", "lse_a", "fb")
     with pytest.raises(MeasureError):
         rfmeas.series_chain(NETLIST, "lna_core", "rsil", "lse_a", "gnd")
+
+
+# ============================================================================
+# Model against transistors
+# ============================================================================
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_largest_error_picks_the_worst_code_whichever_sign(sign):
+    transistor = {0: 12.0, 4: 13.0, 8: 14.0}
+    model = {0: 12.1, 4: 13.0 + sign * 0.4, 8: 13.8}
+    error, code = rfbench.largest_error(model, transistor)
+    assert error == pytest.approx(0.4, abs=1e-9)
+    assert code == 4
+    # the same figures in the other order of insertion
+    error, code = rfbench.largest_error(dict(reversed(model.items())), dict(reversed(transistor.items())))
+    assert (error, code) == (pytest.approx(0.4, abs=1e-9), 4)
+
+
+def test_largest_error_refuses_unequal_or_empty_codes():
+    with pytest.raises(MeasureError):
+        rfbench.largest_error({0: 12.0, 4: 13.0}, {0: 12.0, 8: 14.0})
+    with pytest.raises(MeasureError):
+        rfbench.largest_error({}, {})
