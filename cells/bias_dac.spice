@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt bias_dac iref code0 code1 code2 code3 vg vbp vcas irefp irefn icmp
-+ vdd vss
++ active vdd vss
 
 * ----------------------------------------------------------------------------
 * Reference mirror
@@ -42,25 +42,30 @@ xinv3n    code3_n  code3    vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * by finger count, since wider fingers carry up to 8 % more current a um.
 
 xmbase    nbase    nmir     vss      vss  sg13_lv_nmos w=427.68u l=4u ng=27 $ 90 uA
-xmcbase   vbp      iref     nbase    vss  sg13_lv_nmos w=427.68u l=1u ng=27
+xmcbase   cbase    iref     nbase    vss  sg13_lv_nmos w=427.68u l=1u ng=27
+xcutbase  vbp      active   cbase    vss  sg13_lv_nmos w=8u   l=0.13u ng=2  $ cut in standby, 8 mV at 90 uA
 
 xmbit0    nbit0    nmir     vss      vss  sg13_lv_nmos w=47.52u l=4u ng=3   $ 10 uA
-xmcbit0   obit0    iref     nbit0    vss  sg13_lv_nmos w=47.52u l=1u ng=3
+xmcbit0   cbit0    iref     nbit0    vss  sg13_lv_nmos w=47.52u l=1u ng=3
+xcutbit0  obit0    active   cbit0    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 xsbit0    vbp      code0    obit0    vss  sg13_lv_nmos w=6u   l=0.13u ng=1
 xdbit0    vdd      code0_n  obit0    vss  sg13_lv_nmos w=6u   l=0.13u ng=1
 
 xmbit1    nbit1    nmir     vss      vss  sg13_lv_nmos w=95.04u l=4u ng=6   $ 20 uA
-xmcbit1   obit1    iref     nbit1    vss  sg13_lv_nmos w=95.04u l=1u ng=6
+xmcbit1   cbit1    iref     nbit1    vss  sg13_lv_nmos w=95.04u l=1u ng=6
+xcutbit1  obit1    active   cbit1    vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 xsbit1    vbp      code1    obit1    vss  sg13_lv_nmos w=12u  l=0.13u ng=2
 xdbit1    vdd      code1_n  obit1    vss  sg13_lv_nmos w=12u  l=0.13u ng=2
 
 xmbit2    nbit2    nmir     vss      vss  sg13_lv_nmos w=190.08u l=4u ng=12 $ 40 uA
-xmcbit2   obit2    iref     nbit2    vss  sg13_lv_nmos w=190.08u l=1u ng=12
+xmcbit2   cbit2    iref     nbit2    vss  sg13_lv_nmos w=190.08u l=1u ng=12
+xcutbit2  obit2    active   cbit2    vss  sg13_lv_nmos w=4u   l=0.13u ng=1
 xsbit2    vbp      code2    obit2    vss  sg13_lv_nmos w=24u  l=0.13u ng=4
 xdbit2    vdd      code2_n  obit2    vss  sg13_lv_nmos w=24u  l=0.13u ng=4
 
 xmbit3    nbit3    nmir     vss      vss  sg13_lv_nmos w=380.16u l=4u ng=24 $ 80 uA
-xmcbit3   obit3    iref     nbit3    vss  sg13_lv_nmos w=380.16u l=1u ng=24
+xmcbit3   cbit3    iref     nbit3    vss  sg13_lv_nmos w=380.16u l=1u ng=24
+xcutbit3  obit3    active   cbit3    vss  sg13_lv_nmos w=8u   l=0.13u ng=2
 xsbit3    vbp      code3    obit3    vss  sg13_lv_nmos w=48u  l=0.13u ng=8
 xdbit3    vdd      code3_n  obit3    vss  sg13_lv_nmos w=48u  l=0.13u ng=8
 
@@ -87,7 +92,8 @@ xmvg      vg       vbp      vdd      vdd  sg13_lv_pmos w=960u l=1u ng=96  $ 48/1
 * for fingers from 15.975 to 16.525 um, and 16.25 um sits in the middle.
 
 xmcmp     ncmp     nmir     vss      vss  sg13_lv_nmos w=260u l=4u ng=16  $ a = 1.083
-xmccmp    icmp     ncasc    ncmp     vss  sg13_lv_nmos w=260u l=1u ng=16
+xmccmp    ccmp     ncasc    ncmp     vss  sg13_lv_nmos w=260u l=1u ng=16
+xcutcmp   icmp     active   ccmp     vss  sg13_lv_nmos w=8u   l=0.13u ng=2
 
 * The icmp cascode leaves saturation whenever the comparator's sum node is
 * driven low, and its gate charge kicked the iref line and every DAC cascode
@@ -97,10 +103,12 @@ xrcasc    iref     ncasc    vss           rppd w=0.5u l=180u b=0          $ 92 k
 xccasc    ncasc    vss                    cap_cmim w=51.64u l=51.64u      $ 4 pF
 
 xmrefn    nrefn    nmir     vss      vss  sg13_lv_nmos w=240u l=4u ng=15  $ Rref sink, iref
-xmcrefn   irefn    iref     nrefn    vss  sg13_lv_nmos w=240u l=1u ng=15
+xmcrefn   crefn    iref     nrefn    vss  sg13_lv_nmos w=240u l=1u ng=15
+xcutrefn  irefn    active   crefn    vss  sg13_lv_nmos w=8u   l=0.13u ng=2
 
 xmpsink   npsink   nmir     vss      vss  sg13_lv_nmos w=120u l=4u ng=8   $ iref / 2
-xmcpsink  pref     iref     npsink   vss  sg13_lv_nmos w=120u l=1u ng=8
+xmcpsink  cpsink   iref     npsink   vss  sg13_lv_nmos w=120u l=1u ng=8
+xcutpsink pref     active   cpsink   vss  sg13_lv_nmos w=4u   l=0.13u ng=1
 xmpref    pref     pref     vdd      vdd  sg13_lv_pmos w=40u  l=2u ng=4   $ 6.25 uA a finger
 xmrefp    irefp    pref     vdd      vdd  sg13_lv_pmos w=80u  l=2u ng=8   $ Rref source, iref
 
@@ -130,5 +138,22 @@ xmcasd    ncasd    ncasd    vss      vss  sg13_lv_nmos w=8u l=0.13u ng=4
 * the follower's leakage moves the trip by less than 0.2 %.
 
 xmclamp   vdd      nclamp   icmp     vss  sg13_lv_nmos w=8u l=0.13u ng=2
+
+* ----------------------------------------------------------------------------
+* Standby
+* ----------------------------------------------------------------------------
+* With active low every copy of the reference mirror is cut at its cascode
+* drain by the xcut switches, while the mirror itself keeps its iref current
+* and its 150 pF of gate oxide charged, so wake-up does not wait for it.
+* vbp is pulled to vdd and vg and vcas to vss, so the PMOS copies, M1, the
+* vcas diode and the replica carry no current and no node is left to decay
+* through a diode.
+
+xactp     active_n active   vdd      vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xactn     active_n active   vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+xvbpup    vbp      active   vdd      vdd  sg13_lv_pmos w=4u   l=0.13u ng=1
+xvgdown   vg       active_n vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+xvcasdown vcas     active_n vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 
 .ends bias_dac

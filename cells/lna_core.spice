@@ -2,7 +2,8 @@
 * lna_core.spice   Cascode LNA core with active shunt feedback
 * ----------------------------------------------------------------------------
 
-.subckt lna_core rf_in rf_out lg_a lg_b ls lsh lse_a lse_b fbr vg vcas vbp vdd vss
+.subckt lna_core rf_in rf_out lg_a lg_b ls lsh lse_a lse_b fbr vg vcas vbp active wake
++ vdd vss
 
 * ----------------------------------------------------------------------------
 * Input match and DC block
@@ -23,6 +24,16 @@ XMb     vg      vg      sb      vss   sg13_lv_nmos  w=48.00u    l=0.13u   ng=12 
 XRsb    sb      vss     vss           rsil    w=4.00u    l=7.52u     b=0 $ 15.4 Ohm
 XRbias  vg      lg_b    vss           rppd    w=0.50u    l=19.19u   b=0 $ 10 kOhm
 XCvg    vg      vss                   cap_cmim  w=51.64u   l=51.64u
+
+* wake-up switch across Rbias
+* M1's gate (Cin, Cfb and M1, about 10.7 pF) recharges through Rbias in 4.2
+* tau, 0.45 to 0.55 us. The switch closes for the first clocks of wake. It is
+* a PMOS because vg sits at 0.53 to 0.64 V, where an NMOS with its gate at
+* 1.08 V has hundreds of kiloohms at ss_cold. 0.9 to 1.4 kOhm on.
+XMwake  lg_b    wake_n  vg      vdd   sg13_lv_pmos  w=40.00u    l=0.13u   ng=8
+XMwkp   wake_n  wake    vdd     vdd   sg13_lv_pmos  w=1.00u     l=0.13u   ng=1
+XMwkn   wake_n  wake    vss     vss   sg13_lv_nmos  w=0.50u     l=0.13u   ng=1
+
 * vcas comes from a diode and a resistor, kiloohms at RF, so it is grounded
 * here. Without it the cascode gates float and S21 falls by 6 dB.
 XCvcas  vcas    vss                   cap_cmim  w=51.64u   l=51.64u
@@ -68,6 +79,12 @@ XMsp    vsk     vbp     vdd     vdd   sg13_lv_pmos  w=240u      l=1u      ng=24
 XMsd    vsk     vsk     ssd     vss   sg13_lv_nmos  w=24.00u    l=0.50u   ng=6
 XRsd    ssd     vss     vss           rsil    w=1.00u    l=51.65u    b=0 $ 36 x Rsk
 XCsk    vsk     vss                   cap_cmim  w=36.51u   l=36.51u
+
+* standby
+* Msd alone would let vsk decay for microseconds with Msk copying it 36 times.
+XMskoff vsk     active_n vss    vss   sg13_lv_nmos  w=2.00u     l=0.13u   ng=1
+XMactp  active_n active vdd     vdd   sg13_lv_pmos  w=1.00u     l=0.13u   ng=1
+XMactn  active_n active vss     vss   sg13_lv_nmos  w=0.50u     l=0.13u   ng=1
 
 * 216:6 mirror
 * Rsk is kept near 10 Ohm so that M3, Msk and Rsk fit in 1.08 V with the

@@ -1,16 +1,17 @@
 * ----------------------------------------------------------------------------
-* uwb_lna.spice   LNA macro: core, trim blocks and coils
+* uwb_lna.spice   LNA macro with its four coils
 * ----------------------------------------------------------------------------
 
 * ============================================================================
-* Macro
+* Macro and coils
 * ============================================================================
 * The feedback return fbr is tied to M1's gate here. The loop bench reaches
 * uwb_lna_open instead, to put its Tian probe between the two.
 
-.subckt uwb_lna rf_in rf_out iref code0 code1 code2 code3 strobe search cmp vdd vss
-Xopen   rf_in rf_out iref code0 code1 code2 code3 strobe search cmp gate gate vdd vss
-+       uwb_lna_open
+.subckt uwb_lna rf_in rf_out iref code0 code1 code2 code3 strobe search cmp
++       active wake vdd vss
+Xopen   rf_in rf_out iref code0 code1 code2 code3 strobe search cmp active wake
++       gate gate vdd vss uwb_lna_open
 .ends uwb_lna
 
 * ============================================================================
@@ -18,19 +19,12 @@ Xopen   rf_in rf_out iref code0 code1 code2 code3 strobe search cmp gate gate vd
 * ============================================================================
 
 .subckt uwb_lna_open rf_in rf_out iref code0 code1 code2 code3 strobe search cmp
-+       fbr gate vdd vss
++       active wake fbr gate vdd vss
 
-* blocks
-Xcore   rf_in rf_out lg_a gate ls lsh lse_a lse_b fbr vg vcas vbp vdd vss
-+       lna_core
-Xbias   iref code0 code1 code2 code3 vg vbp vcas irefp irefn icmp vdd vss
-+       bias_dac
-Xrep    vg vcas search irefp irefn ia ib vdd vss
-+       gm_replica
-Xcmp    ia ib icmp search strobe cmp vdd vss
-+       gm_comparator
+Xmacro  rf_in rf_out lg_a gate fbr ls lsh lse_a lse_b iref code0 code1 code2
++       code3 strobe search cmp active wake vdd vss lna_macro
 
-* coils, Q = 10 at 4 GHz, outside the drawn core
+* coils, Q = 10 at 4 GHz
 * Lg, Lsh and Lse are centred on the extracted lna_core. Ls keeps 0.48 nH
 * because Rsb and the replica's source resistors copy its DC resistance.
 Xlg     lg_a    gate    coil_q10  l=1.7n    $ input match, NF at ss_hot
