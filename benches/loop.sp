@@ -18,12 +18,14 @@ Iref    0       iref  dc 50u
 Rshunt  iref    0  10meg
 Vclk    clk     0  0
 Vrst    rst_n   0  0
+Ven     en      0  {vdd}
 Rsource rf_in   0  50
 Rload   rf_out  0  50
 
 * The feedback returns through its own pin, fbr, which the macro ties to the
 * gate. Here the probe sits between the two: v(gate) - v(fbr) = Vprobe.
-Xdut    rf_in rf_out iref code0 code1 code2 code3 strobe search cmp fbr gate vdd 0 uwb_lna_open
+Xdut    rf_in rf_out iref code0 code1 code2 code3 strobe search cmp active wake fbr gate
++       vdd 0 uwb_lna_open
 Vprobe  gate    fbr  dc 0 ac 1
 Iinj    0       fbr  dc 0 ac 1
 

@@ -41,11 +41,15 @@ TONE_VOLTS = 0.02          # open-circuit, -30 dBm available from 50 ohm
 
 def deck_head(title, header, netlist):
     # iref_scale comes before the header, so that a corner's own value wins.
+    # lna_macro comes from the netlist when the macro is drawn, and from its
+    # schematic around the blocks when only they are.
+    macro = [] if macro_is_flat(Path(netlist).read_text(errors="replace")) else [f".include {ROOT}/cells/lna_macro.spice"]
     return [
         f"* {title}",
         ".param iref_scale=1",
         f".include {header}",
         f".include {netlist}",
+        *macro,
         f".include {ROOT}/cells/coil_q10.spice",
         f".include {ROOT}/cells/uwb_lna.spice",
         f".include {ROOT}/benches/logic/trim_logic.spice",
@@ -61,16 +65,17 @@ def port_cards():
     ]
 
 
-def macro_cards(supply="dc {vdd}"):
+def macro_cards(supply="dc {vdd}", enable="dc {vdd}"):
     return [
         f"Vdd    vdd    0 {supply}",
+        f"Ven    en     0 {enable}",
         "Iref   0 iref dc {50u * iref_scale}",
         "Rshunt iref 0 10meg",
         "Vclk   clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
         "Rclk   clk_source clk 100",
         f"Vrst   rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {{vdd}})",
         "Rrst   rst_source rst_n 100",
-        "Xdut   rf_in rf_out iref code0 code1 code2 code3 strobe search cmp vdd 0 uwb_lna",
+        "Xdut   rf_in rf_out iref code0 code1 code2 code3 strobe search cmp active wake vdd 0 uwb_lna",
     ]
 
 
@@ -199,11 +204,11 @@ def settle(env):
     folder, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
     lines = deck_head("settle bench: search, then S21 at 4 GHz", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     lines += port_cards() + macro_cards()
-    probes = ["v(strobe)", "v(xdut.xopen.vg)", *replica_saves()]
+    probes = ["v(strobe)", f"v({MACRO}.vg)", *replica_saves()]
     cards = search_cards()
     cards.insert(1, "wrdata replica.txt " + " ".join(probes))
     cards.insert(0, "save " + " ".join(["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(done)", "v(search)", "v(vdd)", *probes]))
-    cards += ["op", "print v(xdut.xopen.vg)", "sp lin 3 3.99g 4.01g", "wrdata sp4g.txt S_2_1"]
+    cards += ["op", f"print v({MACRO}.vg)", "sp lin 3 3.99g 4.01g", "wrdata sp4g.txt S_2_1"]
     lines += control(cards)
     build_logic(folder)
     log = run_ngspice(folder, "settle", lines)
@@ -212,7 +217,7 @@ def settle(env):
     frequency, s = rfmeas.read_table(Path(folder, "sp4g.txt"), ["S_2_1"])
     print(f"code = {code}")
     replica_margins(time, columns, columns["v(strobe)"])
-    same_draw(log, columns["v(xdut.xopen.vg)"][-1])
+    same_draw(log, columns[f"v({MACRO}.vg)"][-1])
     print(f"s21_4g_db = {rfmeas.value_at(frequency, rfmeas.db20(s['S_2_1']), 4e9):.6g}")
 
 
@@ -222,7 +227,7 @@ def same_draw(log, search_end):
     The two see the same code with search low, so any difference beyond the
     solver's tolerance means the reset drew new mismatch.
     """
-    held = [line.split("=")[1] for line in log.splitlines() if line.startswith("v(xdut.xopen.vg)")]
+    held = [line.split("=")[1] for line in log.splitlines() if line.startswith(f"v({MACRO}.vg)")]
     if len(held) != 1:
         raise MeasureError("the op at the held code printed no vg")
     difference = 1000 * (float(held[0]) - search_end)
@@ -260,6 +265,114 @@ def function(env):
     print(f"output_amplitude_mv = {amplitude * 1e3:.6g}")
     print(f"gain_db = {20 * math.log10(2 * amplitude / TONE_VOLTS):.6g}")
     print(f"power_mw = {power * 1e3:.6g}")
+
+
+# ============================================================================
+# Standby benches
+# ============================================================================
+# The part powers up and searches with en high, as in the function bench,
+# and en falls once the code is held. trim_sar lowers active a synchroniser
+# later. The standby current is read twice, 2 us and 3 us after active falls,
+# each as a 100 ns average, so that a node still decaying through a diode
+# shows as a change between the two. The wake bench raises en again after 2
+# us of standby, with a 4 GHz tone on from before active rises, and reads
+# the amplitude in 1 ns windows against its value before standby.
+
+STANDBY_EN_FALL_NS   = 1500
+STANDBY_READS_NS     = (2000, 3000)
+STANDBY_WINDOW_NS    = 100
+STANDBY_STOP_NS      = 5000
+
+WAKE_REFERENCE_NS    = (1750, 1850)      # tone on, reference from 1800 ns
+WAKE_EN_FALL_NS      = 1900
+WAKE_EN_RISE_NS      = 4000
+WAKE_RECORD_NS       = 800               # after active rises
+WAKE_STOP_NS         = 5100
+WAKE_TOLERANCE_DB    = 0.5
+WAKE_WINDOW_NS       = 1
+
+
+def standby_readings(time, current, active, vdd):
+    """Supply current in uA at both reads after active falls, and active's falling time."""
+    entry = rfmeas.crossing_time(time, active, 0.5 * vdd, rising=False)
+    readings = []
+    for after in STANDBY_READS_NS:
+        middle = entry + after * 1e-9
+        half = STANDBY_WINDOW_NS * 0.5e-9
+        readings.append(1e6 * rfmeas.average(time, current, middle - half, middle + half))
+    return readings, entry
+
+
+def code_at(time, columns, when, vdd):
+    return rfmeas.settled_code([float(np.interp(when, time, columns[f"v(code{bit})"])) for bit in range(4)], vdd)
+
+
+def standby(env):
+    folder, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
+    lines = deck_head("standby bench: search, then en low and the supply current", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    lines += port_cards()
+    lines += macro_cards(enable=f"pwl(0 {{vdd}} {STANDBY_EN_FALL_NS}n {{vdd}} {STANDBY_EN_FALL_NS + 1}n 0)")
+    columns = ["i(Vdd)", "v(active)", "v(wake)", "v(done)", "v(search)", "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+    lines += control([f"tran 1n {STANDBY_STOP_NS}n 0 1n", "wrdata standby.txt " + " ".join(columns)])
+    build_logic(folder)
+    run_ngspice(folder, "standby", lines)
+    time, table = rfmeas.read_table(Path(folder, "standby.txt"), columns)
+    current = -table["i(Vdd)"]
+    (first, second), entry = standby_readings(time, current, table["v(active)"], vdd)
+    if table["v(done)"][-1] < 0.8 * vdd or table["v(search)"][-1] > 0.2 * vdd:
+        raise MeasureError("the search had not ended when the standby was read")
+    if entry < STANDBY_EN_FALL_NS * 1e-9:
+        raise MeasureError("active fell before en did")
+    before = code_at(time, table, entry - 10e-9, vdd)
+    after = code_at(time, table, time[-1], vdd)
+    if before != after:
+        raise MeasureError(f"the code moved from {before} to {after} in standby")
+    active = 1e3 * rfmeas.average(time, current, STANDBY_EN_FALL_NS * 1e-9 - 150e-9, STANDBY_EN_FALL_NS * 1e-9 - 50e-9)
+    print(f"code = {before}")
+    print(f"active_ma = {active:.6g}")
+    print(f"entry_ns = {entry * 1e9:.6g}")
+    print(f"standby_ua = {max(first, second):.6g}")
+    print(f"standby_first_ua = {first:.6g}")
+    print(f"standby_second_ua = {second:.6g}")
+    print(f"standby_change_ua = {first - second:.6g}")
+
+
+def wake(env):
+    folder, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
+    lines = deck_head("wake bench: search, standby, then the 4 GHz gain from active rising", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    on, off = WAKE_REFERENCE_NS
+    lines += [
+        f"Vgate  tone_gate 0 pwl(0 0 {on}n 0 {on + 1}n 1 {off}n 1 {off + 1}n 0 {WAKE_EN_RISE_NS}n 0 {WAKE_EN_RISE_NS + 1}n 1)",
+        f"Bsig   signal 0 v = v(tone_gate) * {TONE_VOLTS} * sin(2 * pi * {TONE_HZ:g} * time)",
+        "Rsig   signal rf_in 50",
+        "Rload  rf_out 0 50",
+    ]
+    lines += macro_cards(enable=f"pwl(0 {{vdd}} {WAKE_EN_FALL_NS}n {{vdd}} {WAKE_EN_FALL_NS + 1}n 0 "
+                                f"{WAKE_EN_RISE_NS}n 0 {WAKE_EN_RISE_NS + 1}n {{vdd}})")
+    columns = ["v(rf_out)", "v(active)", "v(wake)", "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+    lines += control([f"tran 1n {WAKE_STOP_NS}n 0 1n", "wrdata wake.txt " + " ".join(columns)])
+    build_logic(folder)
+    run_ngspice(folder, "wake", lines, minutes=15)
+    time, table = rfmeas.read_table(Path(folder, "wake.txt"), columns)
+    reference = rfmeas.tone_amplitude(time, table["v(rf_out)"], TONE_HZ, (on + 50) * 1e-9, off * 1e-9)
+    rise = rfmeas.crossing_time(time, table["v(active)"], 0.5 * vdd, rising=True, after=WAKE_EN_RISE_NS * 1e-9)
+    stop = rise + WAKE_RECORD_NS * 1e-9
+    if time[-1] < stop:
+        raise MeasureError(f"active rose at {rise * 1e9:.4g} ns, too late for an {WAKE_RECORD_NS} ns record")
+    wake_ns, errors = rfmeas.settling_time(time, table["v(rf_out)"], TONE_HZ, rise, stop, reference,
+                                           WAKE_TOLERANCE_DB, WAKE_WINDOW_NS * 1e-9)
+    pulse = rfmeas.crossing_time(time, table["v(wake)"], 0.5 * vdd, rising=False, after=rise) - \
+        rfmeas.crossing_time(time, table["v(wake)"], 0.5 * vdd, rising=True, after=rise - 50e-9)
+    before = code_at(time, table, WAKE_EN_FALL_NS * 1e-9, vdd)
+    after = code_at(time, table, time[-1], vdd)
+    if before != after:
+        raise MeasureError(f"the code moved from {before} to {after} through standby")
+    print(f"code = {before}")
+    print(f"gain_before_db = {20 * math.log10(2 * reference / TONE_VOLTS):.6g}")
+    print(f"active_rise_ns = {rise * 1e9:.6g}")
+    print(f"wake_pulse_ns = {pulse * 1e9:.6g}")
+    print(f"wake_ns = {wake_ns * 1e9:.6g}")
+    print(f"wake_end_error_db = {errors[-1]:.4g}")
 
 
 # ============================================================================
@@ -401,25 +514,87 @@ def model(env):
 
 
 # ============================================================================
+# Blocks in the netlist that runs
+# ============================================================================
+# With the blocks drawn one by one, each is its own subcircuit under
+# lna_macro's schematic, and a net inside the core is xmacro.xcore.casc. The
+# macro's own extraction is one flat subcircuit, in which the same net is
+# xcore_casc and a block's port takes the name of the macro net on it.
+
+MACRO = "xdut.xopen.xmacro"
+
+
+def defines(netlist, subckt):
+    return any(line.split()[:2] == [".subckt", subckt] for line in netlist.lower().splitlines())
+
+
+def macro_is_flat(netlist):
+    if defines(netlist, "lna_core"):
+        return False
+    if defines(netlist, "lna_macro"):
+        return True
+    raise MeasureError("the netlist holds neither lna_macro nor lna_core")
+
+
+def block_ports(instance):
+    """(block subcircuit, {block port: macro net}) of one instance in cells/lna_macro.spice."""
+    cards = [words for words in rfmeas.subckt_instances((ROOT / "cells" / "lna_macro.spice").read_text(), "lna_macro")
+             if words[0].lower() == instance.lower()]
+    if len(cards) != 1:
+        raise MeasureError(f"lna_macro has no single instance {instance}")
+    block, nets = cards[0][-1].lower(), [net.lower() for net in cards[0][1:-1]]
+    text = " ".join(line.strip().lstrip("+") for line in (ROOT / "cells" / f"{block}.spice").read_text().splitlines()
+                    if not line.startswith("*"))
+    head = text.lower().split(f".subckt {block} ", 1)
+    if len(head) != 2:
+        raise MeasureError(f"cells/{block}.spice has no subcircuit {block}")
+    ports = [word for word in head[1].split(".")[0].split() if "=" not in word]
+    ports = ports[:len(nets)]
+    if len(ports) != len(nets):
+        raise MeasureError(f"{instance} has {len(nets)} nets and {block} {len(ports)} ports")
+    return block, dict(zip(ports, nets))
+
+
+class Block:
+    """One block instance of the macro as the netlist that runs holds it."""
+
+    def __init__(self, netlist, instance):
+        self.instance = instance.lower()
+        self.flat = macro_is_flat(netlist)
+        block, self.ports = block_ports(instance)
+        self.subckt = "lna_macro" if self.flat else block
+        self.prefix = MACRO if self.flat else f"{MACRO}.{self.instance}"
+
+    def local(self, net):
+        """The net's name inside self.subckt."""
+        net = net.lower()
+        if not self.flat:
+            return net
+        return self.ports.get(net, f"{self.instance}_{net}")
+
+    def node(self, local):
+        """ngspice path of a net named as inside self.subckt."""
+        local = local.lower()
+        if not self.flat and local in self.ports:
+            return f"{MACRO}.{self.ports[local]}"
+        return f"{self.prefix}.{local}"
+
+    def device(self, name, model):
+        return f"@n.{self.prefix}.{name.lower()}.n{model}"
+
+
+# ============================================================================
 # Headroom probes
 # ============================================================================
 # Margins are Vds less Vdsat: the core's at the held code, the replica's at
-# the last strobe of the search. Core devices are found in the netlist that
-# runs by their drain, gate and source nets, because a drawn lna_core comes
-# back from extraction finger by finger under new names. gm1 is summed over
-# every finger of M1, and R(Rpar) over every stripe of its rsil, each from the
-# device's own small-signal figure.
+# the last strobe of the search. Devices are found in the netlist that runs
+# by their drain, gate and source nets, because a drawn block comes back from
+# extraction finger by finger under new names. gm1 is summed over every
+# finger of M1, and R(Rpar) over every stripe of its rsil, each from the
+# device's own small-signal figure. ls, lse_a and vdd are macro pins, named
+# here by the nets outside the macro.
 
-CORE = "xdut.xopen.xcore"
-REPLICA = "xdut.xopen.xrep"
-CORE_NODES = {
-    "casc":  f"{CORE}.casc",
-    "ls":    "xdut.xopen.ls",
-    "lse_a": "xdut.xopen.lse_a",
-    "vdd":   "vdd",
-    "src":   f"{CORE}.src",
-    "ssk":   f"{CORE}.ssk",
-}
+OUTSIDE = {"ls": "xdut.xopen.ls", "lse_a": "xdut.xopen.lse_a", "vdd": "vdd"}
 CORE_DEVICES = {
     # name    drain    gate    source
     "m1":  ("casc",  "lg_b", "ls"),
@@ -428,43 +603,51 @@ CORE_DEVICES = {
     "msk": ("src",   "vsk",  "ssk"),
 }
 RPAR = ("lse_a", "vdd")
-REPLICA_DEVICES = {
-    "replica_a": (f"{REPLICA}.drain_a", f"{REPLICA}.source_a1", f"@n.{REPLICA}.xmra1.nsg13_lv_nmos[vdss]"),
-    "replica_b": (f"{REPLICA}.drain_b", f"{REPLICA}.source_b1", f"@n.{REPLICA}.xmrb1.nsg13_lv_nmos[vdss]"),
-}
-REPLICA_GATES = {"replica_a": "irefn", "replica_b": "irefp"}
 
 # The cascodes carry the replica currents up to the comparator's diodes, and
 # side b's, at about 2.7 mA near the trip, has the least room at 1.08 V.
-REPLICA_CASCODES = {
-    # name         drain                    source                   schematic
-    "cascode_a": ("xdut.xopen.ia", f"{REPLICA}.drain_a", "xmca"),
-    "cascode_b": ("xdut.xopen.ib", f"{REPLICA}.drain_b", "xmcb"),
+REPLICA_SIDES = {
+    # name          drain      gate
+    "replica_a":  ("drain_a", "irefn"),
+    "replica_b":  ("drain_b", "irefp"),
 }
+REPLICA_CASCODES = {
+    # name          drain  source     schematic
+    "cascode_a":  ("ia",   "drain_a", "xmca"),
+    "cascode_b":  ("ib",   "drain_b", "xmcb"),
+}
+SCHEMATIC_UNITS = {"replica_a": ("xmra1", "source_a1"), "replica_b": ("xmrb1", "source_b1")}
 
 
 def core_figure_names():
     return [f"vds_margin_{name}_mv" for name in CORE_DEVICES] + ["gm1_rpar"]
 
 
-def core_device(netlist, name):
+def core_node(core, net):
+    return OUTSIDE.get(net) or core.node(core.local(net))
+
+
+def core_device(netlist, core, name):
     """Probe path prefixes of every finger of a core device in the netlist that runs."""
-    fingers = rfmeas.devices_by_terminals(netlist, "lna_core", "sg13_lv_nmos", *CORE_DEVICES[name])
-    return [f"@n.{CORE}.{finger.lower()}.nsg13_lv_nmos" for finger in fingers]
+    fingers = rfmeas.devices_by_terminals(netlist, core.subckt, "sg13_lv_nmos",
+                                          *[core.local(net) for net in CORE_DEVICES[name]])
+    return [core.device(finger, "sg13_lv_nmos") for finger in fingers]
 
 
 def margin_cards(netlist):
     """Printed after the op at the held code as 'vds_margin_NAME_mv = x' and 'gm1_rpar = x'."""
+    core = Block(netlist, "xcore")
     cards = []
     for name, (drain, _, source) in CORE_DEVICES.items():
-        saturation = core_device(netlist, name)[0] + "[vdss]"
-        cards.append(f"let vds_margin_{name}_mv = 1000 * (v({CORE_NODES[drain]}) - v({CORE_NODES[source]}) - {saturation})")
+        saturation = core_device(netlist, core, name)[0] + "[vdss]"
+        cards.append(f"let vds_margin_{name}_mv = 1000 * (v({core_node(core, drain)}) - v({core_node(core, source)})"
+                     f" - {saturation})")
         cards.append(f"print vds_margin_{name}_mv")
     cards.append("let gm1 = 0")
-    cards += [f"let gm1 = gm1 + {finger}[gm]" for finger in core_device(netlist, "m1")]
+    cards += [f"let gm1 = gm1 + {finger}[gm]" for finger in core_device(netlist, core, "m1")]
     cards.append("let rpar = 0")
-    cards += [f"let rpar = rpar + @n.{CORE}.{piece.lower()}.nr1[r_ac]"
-              for piece in rfmeas.series_chain(netlist, "lna_core", "rsil", *RPAR)]
+    cards += [f"let rpar = rpar + @n.{core.prefix}.{piece.lower()}.nr1[r_ac]"
+              for piece in rfmeas.series_chain(netlist, core.subckt, "rsil", *[core.local(net) for net in RPAR])]
     cards += ["let gm1_rpar = gm1 * rpar", "print gm1_rpar"]
     return cards
 
@@ -475,34 +658,44 @@ def print_core_margins(log):
         print(f"{name} = {value:.6g}")
 
 
-def replica_devices():
-    """REPLICA_DEVICES with each probe on a unit found by its nets in the netlist that runs.
+def replica_devices(netlist=None):
+    """{name: (drain node, source node, Vdsat probe)} of one replica unit a side and the cascodes.
 
     A drawn gm_replica comes back from extraction under new device names,
     and the units' own source nets under new net names, so a unit is found
-    by its drain and gate and its source net read from its card. Outside
-    signoff, with no netlist named, the schematic's names stand.
+    by its drain and gate and its source net read from its card. With no
+    netlist, the schematic's names under lna_macro stand.
     """
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path:
-        cascodes = {name: (drain, source, f"@n.{REPLICA}.{device}.nsg13_lv_nmos[vdss]")
-                    for name, (drain, source, device) in REPLICA_CASCODES.items()}
-        return {**REPLICA_DEVICES, **cascodes}
-    netlist = Path(path).read_text(errors="replace")
+    if netlist is None:
+        replica = f"{MACRO}.xrep"
+        devices = {name: (f"{replica}.{drain}", f"{replica}.{SCHEMATIC_UNITS[name][1]}",
+                          f"@n.{replica}.{SCHEMATIC_UNITS[name][0]}.nsg13_lv_nmos[vdss]")
+                   for name, (drain, _) in REPLICA_SIDES.items()}
+        devices.update({name: (f"{MACRO}.{drain}", f"{replica}.{source}", f"@n.{replica}.{device}.nsg13_lv_nmos[vdss]")
+                        for name, (drain, source, device) in REPLICA_CASCODES.items()})
+        return devices
+    replica = Block(netlist, "xrep")
     devices = {}
-    for name, (drain, _, _) in REPLICA_DEVICES.items():
-        finger, source = rfmeas.devices_by_drain_gate(netlist, "gm_replica", "sg13_lv_nmos",
-                                                      drain.rsplit(".", 1)[1], REPLICA_GATES[name])[0]
-        devices[name] = (drain, f"{REPLICA}.{source}", f"@n.{REPLICA}.{finger.lower()}.nsg13_lv_nmos[vdss]")
+    for name, (drain, gate) in REPLICA_SIDES.items():
+        finger, source = rfmeas.devices_by_drain_gate(netlist, replica.subckt, "sg13_lv_nmos",
+                                                      replica.local(drain), replica.local(gate))[0]
+        devices[name] = (replica.node(replica.local(drain)), replica.node(source),
+                         replica.device(finger, "sg13_lv_nmos") + "[vdss]")
     for name, (drain, source, _) in REPLICA_CASCODES.items():
-        finger = rfmeas.devices_by_terminals(netlist, "gm_replica", "sg13_lv_nmos", drain.rsplit(".", 1)[1],
-                                             "cas_gate", source.rsplit(".", 1)[1])[0]
-        devices[name] = (drain, source, f"@n.{REPLICA}.{finger.lower()}.nsg13_lv_nmos[vdss]")
+        finger = rfmeas.devices_by_terminals(netlist, replica.subckt, "sg13_lv_nmos", replica.local(drain),
+                                             replica.local("cas_gate"), replica.local(source))[0]
+        devices[name] = (replica.node(replica.local(drain)), replica.node(replica.local(source)),
+                         replica.device(finger, "sg13_lv_nmos") + "[vdss]")
     return devices
 
 
+def running_netlist():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    return Path(path).read_text(errors="replace") if path else None
+
+
 def replica_saves():
-    devices = replica_devices()
+    devices = replica_devices(running_netlist())
     nets = [f"v({net})" for drain, source, _ in devices.values() for net in (drain, source)]
     return list(dict.fromkeys(nets)) + [saturation for _, _, saturation in devices.values()]
 
@@ -514,13 +707,13 @@ def replica_margins(time, columns, strobe):
     if strobe.max() <= 0 or falls.size == 0:
         raise MeasureError("the search never strobed the comparator")
     when = time[falls[-1]] - 0.5e-9
-    for name, (drain, source, saturation) in replica_devices().items():
+    for name, (drain, source, saturation) in replica_devices(running_netlist()).items():
         margin = np.interp(when, time, columns[f"v({drain})"] - columns[f"v({source})"] - columns[saturation])
         print(f"vds_margin_{name}_mv = {1000 * margin:.6g}")
 
 
 def main(argv):
-    benches = {"lna": lna, "settle": settle, "function": function, "model": model}
+    benches = {"lna": lna, "settle": settle, "function": function, "model": model, "standby": standby, "wake": wake}
     return rfmeas.run_actions(argv, benches, lambda bench: bench(environment()))
 
 

@@ -207,6 +207,37 @@ def average(time, values, start, stop):
     return float(np.sum((sampled[1:] + sampled[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
+def crossing_time(time, values, level, rising=True, after=None):
+    """First time after 'after' at which values cross level in the given direction."""
+    above = values > level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    if after is not None:
+        edges = edges[time[edges + 1] > after]
+    if edges.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    index = edges[0]
+    return float(np.interp(level, sorted([values[index], values[index + 1]]),
+                           [time[index], time[index + 1]] if rising else [time[index + 1], time[index]]))
+
+
+def settling_time(time, values, frequency, start, stop, reference, tolerance_db, window):
+    """Time from start until the tone's amplitude stays within tolerance_db of reference.
+
+    The amplitude is taken over back-to-back windows from start to stop. The
+    time is the end of the last window outside the tolerance, or zero when
+    none is. A record whose last window is still outside has not settled.
+    """
+    if reference <= 0 or window <= 0 or stop - start < 2 * window:
+        raise MeasureError("settling needs a positive reference and at least two windows")
+    count = int(math.floor((stop - start) / window + 1e-9))
+    ends = start + window * np.arange(1, count + 1)
+    errors = np.array([db20(tone_amplitude(time, values, frequency, end - window, end) / reference) for end in ends])
+    outside = np.flatnonzero(np.abs(errors) > tolerance_db)
+    if outside.size and outside[-1] == count - 1:
+        raise MeasureError(f"the tone is still {errors[-1]:+.3g} dB off its settled value at the end of the record")
+    return float(ends[outside[-1]] - start) if outside.size else 0.0, errors
+
+
 # ============================================================================
 # Printed values
 # ============================================================================

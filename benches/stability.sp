@@ -19,10 +19,12 @@ Iref    0       iref  dc 50u
 Rshunt  iref    0  10meg
 Vclk    clk     0  0
 Vrst    rst_n   0  0
+Ven     en      0  {vdd}
 Vport1  rf_in   0  dc 0 ac 1 portnum 1 z0 50
 Vport2  rf_out  0  dc 0 portnum 2 z0 50
 
-Xdut    rf_in rf_out iref code0 code1 code2 code3 strobe search cmp vdd 0 uwb_lna
+Xdut    rf_in rf_out iref code0 code1 code2 code3 strobe search cmp active wake vdd 0
++       uwb_lna
 
 * ============================================================================
 * Sweeps

@@ -255,12 +255,12 @@ def test_bench_outside_signoff_fails(monkeypatch):
 # ============================================================================
 
 def test_same_draw_accepts_a_kept_draw_and_refuses_a_new_one(capsys):
-    rfbench.same_draw("v(xdut.xopen.vg) = 5.1730e-01\n", 0.51729)
+    rfbench.same_draw("v(xdut.xopen.xmacro.vg) = 5.1730e-01\n", 0.51729)
     assert "vg_hold_minus_search_mv = 0.01" in capsys.readouterr().out
     with pytest.raises(MeasureError):
-        rfbench.same_draw("v(xdut.xopen.vg) = 5.1730e-01\n", 0.5193)
+        rfbench.same_draw("v(xdut.xopen.xmacro.vg) = 5.1730e-01\n", 0.5193)
     with pytest.raises(MeasureError):
-        rfbench.same_draw("v(xdut.xopen.vg) = 5.1730e-01\n", 0.5153)
+        rfbench.same_draw("v(xdut.xopen.xmacro.vg) = 5.1730e-01\n", 0.5153)
     with pytest.raises(MeasureError):
         rfbench.same_draw("no op printed\n", 0.5173)
 
@@ -270,7 +270,7 @@ def test_replica_margins_at_the_last_strobe(capsys, monkeypatch):
     time = np.linspace(0, 1e-6, 1001)
     strobe = np.where((time > 0.2e-6) & (time < 0.3e-6) | (time > 0.6e-6) & (time < 0.7e-6), 1.2, 0.0)
     late = time >= 0.5e-6
-    devices = rfbench.replica_devices()
+    devices = rfbench.replica_devices(None)
     # after 0.5 us: replica a 150 mV, replica b 80 mV, cascode a 120 mV, cascode b 50 mV
     levels = {
         "replica_a": (0.10, 0.45), "replica_b": (0.10, 0.38),
@@ -292,35 +292,83 @@ def test_replica_margins_at_the_last_strobe(capsys, monkeypatch):
         rfbench.replica_margins(time, columns, np.zeros_like(time))
 
 
+REPLICA_BLOCK = [
+    ".subckt gm_replica vg vcas search irefp irefn ia ib vdd vss",
+    "X3 vss vss vss vss sg13_lv_nmos w=4u l=0.13u",
+    "X4 drain_b cas_gate ib vss sg13_lv_nmos w=4u l=0.13u m=85",
+    "X5 ia cas_gate drain_a vss sg13_lv_nmos w=3u l=0.13u m=20",
+    "X7 source_b1 irefp drain_b vss sg13_lv_nmos ad=1p w=4u l=0.13u",
+    "X9 drain_a irefn source_a1 vss sg13_lv_nmos ad=1p w=4u",
+    "+ l=0.13u",
+    "X12 drain_a irefn source_a1 vss sg13_lv_nmos ad=1p w=4u l=0.13u",
+    ".ends gm_replica",
+    ".subckt lna_core rf_in rf_out lg_a lg_b ls lsh lse_a lse_b fbr vg vcas vbp active wake vdd vss",
+    ".ends lna_core", ""]
+
+# The same devices in the macro's flat extraction, where the replica's
+# inner nets carry its instance name and its ports the macro's nets.
+REPLICA_FLAT = [
+    ".subckt lna_macro rf_in rf_out lg_a gate fbr ls lsh lse_a lse_b iref code0 code1 code2 code3",
+    "+ strobe search cmp active wake vdd vss",
+    "X3 vss vss vss vss sg13_lv_nmos w=4u l=0.13u",
+    "X40 xrep_drain_b xrep_cas_gate ib vss sg13_lv_nmos w=4u l=0.13u m=85",
+    "X41 ia xrep_cas_gate xrep_drain_a vss sg13_lv_nmos w=3u l=0.13u m=20",
+    "X70 xrep_source_b1 irefp xrep_drain_b vss sg13_lv_nmos ad=1p w=4u l=0.13u",
+    "X90 xrep_drain_a irefn xrep_net_9 vss sg13_lv_nmos ad=1p w=4u l=0.13u",
+    ".ends lna_macro", ""]
+
+
 def test_replica_probes_follow_the_netlist_that_runs(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    schematic = rfbench.replica_devices()
-    assert {name: schematic[name] for name in rfbench.REPLICA_DEVICES} == rfbench.REPLICA_DEVICES
-    assert schematic["cascode_b"] == ("xdut.xopen.ib", "xdut.xopen.xrep.drain_b", "@n.xdut.xopen.xrep.xmcb.nsg13_lv_nmos[vdss]")
+    schematic = rfbench.replica_devices(None)
+    assert schematic["cascode_b"] == ("xdut.xopen.xmacro.ib", "xdut.xopen.xmacro.xrep.drain_b",
+                                      "@n.xdut.xopen.xmacro.xrep.xmcb.nsg13_lv_nmos[vdss]")
+    assert schematic["replica_a"] == ("xdut.xopen.xmacro.xrep.drain_a", "xdut.xopen.xmacro.xrep.source_a1",
+                                      "@n.xdut.xopen.xmacro.xrep.xmra1.nsg13_lv_nmos[vdss]")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("\n".join([
-        ".subckt gm_replica vg vcas search irefp irefn ia ib vdd vss",
-        "X3 vss vss vss vss sg13_lv_nmos w=4u l=0.13u",
-        "X4 drain_b cas_gate ib vss sg13_lv_nmos w=4u l=0.13u m=85",
-        "X5 ia cas_gate drain_a vss sg13_lv_nmos w=3u l=0.13u m=20",
-        "X7 source_b1 irefp drain_b vss sg13_lv_nmos ad=1p w=4u l=0.13u",
-        "X9 drain_a irefn source_a1 vss sg13_lv_nmos ad=1p w=4u",
-        "+ l=0.13u",
-        "X12 drain_a irefn source_a1 vss sg13_lv_nmos ad=1p w=4u l=0.13u",
-        ".ends gm_replica", ""]))
+    netlist.write_text("\n".join(REPLICA_BLOCK))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    devices = rfbench.replica_devices()
-    assert devices["replica_a"][2] == "@n.xdut.xopen.xrep.x9.nsg13_lv_nmos[vdss]"
-    assert devices["replica_b"][2] == "@n.xdut.xopen.xrep.x7.nsg13_lv_nmos[vdss]"
-    assert devices["replica_a"][:2] == rfbench.REPLICA_DEVICES["replica_a"][:2]
-    assert devices["cascode_a"][2] == "@n.xdut.xopen.xrep.x5.nsg13_lv_nmos[vdss]"
-    assert devices["cascode_b"][2] == "@n.xdut.xopen.xrep.x4.nsg13_lv_nmos[vdss]"
+    devices = rfbench.replica_devices(rfbench.running_netlist())
+    assert devices["replica_a"] == ("xdut.xopen.xmacro.xrep.drain_a", "xdut.xopen.xmacro.xrep.source_a1",
+                                    "@n.xdut.xopen.xmacro.xrep.x9.nsg13_lv_nmos[vdss]")
+    assert devices["replica_b"][2] == "@n.xdut.xopen.xmacro.xrep.x7.nsg13_lv_nmos[vdss]"
+    assert devices["cascode_a"] == ("xdut.xopen.xmacro.ia", "xdut.xopen.xmacro.xrep.drain_a",
+                                    "@n.xdut.xopen.xmacro.xrep.x5.nsg13_lv_nmos[vdss]")
+    assert devices["cascode_b"][2] == "@n.xdut.xopen.xmacro.xrep.x4.nsg13_lv_nmos[vdss]"
     saves = rfbench.replica_saves()
-    assert "@n.xdut.xopen.xrep.x7.nsg13_lv_nmos[vdss]" in saves
+    assert "@n.xdut.xopen.xmacro.xrep.x7.nsg13_lv_nmos[vdss]" in saves
     assert len(saves) == len(set(saves))
     netlist.write_text(netlist.read_text().replace("irefp drain_b", "irefn drain_b"))
     with pytest.raises(MeasureError):
-        rfbench.replica_devices()
+        rfbench.replica_devices(rfbench.running_netlist())
+
+
+def test_replica_probes_in_the_flat_macro():
+    devices = rfbench.replica_devices("\n".join(REPLICA_FLAT))
+    assert devices["replica_a"] == ("xdut.xopen.xmacro.xrep_drain_a", "xdut.xopen.xmacro.xrep_net_9",
+                                    "@n.xdut.xopen.xmacro.x90.nsg13_lv_nmos[vdss]")
+    assert devices["replica_b"] == ("xdut.xopen.xmacro.xrep_drain_b", "xdut.xopen.xmacro.xrep_source_b1",
+                                    "@n.xdut.xopen.xmacro.x70.nsg13_lv_nmos[vdss]")
+    assert devices["cascode_a"] == ("xdut.xopen.xmacro.ia", "xdut.xopen.xmacro.xrep_drain_a",
+                                    "@n.xdut.xopen.xmacro.x41.nsg13_lv_nmos[vdss]")
+    assert devices["cascode_b"][:2] == ("xdut.xopen.xmacro.ib", "xdut.xopen.xmacro.xrep_drain_b")
+
+
+def test_block_names_in_either_netlist():
+    blocks = "\n".join(REPLICA_BLOCK)
+    flat = "\n".join(REPLICA_FLAT)
+    core = rfbench.Block(blocks, "Xcore")
+    assert (core.subckt, core.local("lg_b"), core.node("casc"), core.node("vg")) == \
+        ("lna_core", "lg_b", "xdut.xopen.xmacro.xcore.casc", "xdut.xopen.xmacro.vg")
+    core = rfbench.Block(flat, "xcore")
+    assert (core.subckt, core.local("lg_b"), core.local("casc"), core.node(core.local("casc"))) == \
+        ("lna_macro", "gate", "xcore_casc", "xdut.xopen.xmacro.xcore_casc")
+    assert rfbench.core_node(core, "ls") == "xdut.xopen.ls"
+    assert rfbench.Block(flat, "xbias").local("active") == "active"
+    with pytest.raises(MeasureError):
+        rfbench.Block(flat, "xnothing")
+    with pytest.raises(MeasureError):
+        rfbench.macro_is_flat(".subckt gm_replica a b\n.ends gm_replica\n")
 
 
 def test_replica_units_keep_their_renamed_source_nets():
@@ -600,3 +648,83 @@ def test_largest_error_refuses_unequal_or_empty_codes():
         rfbench.largest_error({0: 12.0, 4: 13.0}, {0: 12.0, 8: 14.0})
     with pytest.raises(MeasureError):
         rfbench.largest_error({}, {})
+
+
+def test_core_probes_in_the_flat_macro():
+    cards = rfbench.margin_cards((CASES / "macro_flat_core.spice").read_text())
+    assert cards[0] == ("let vds_margin_m1_mv = 1000 * (v(xdut.xopen.xmacro.xcore_casc) - v(xdut.xopen.ls)"
+                        " - @n.xdut.xopen.xmacro.x20.nsg13_lv_nmos[vdss])")
+    assert ("let vds_margin_m3_mv = 1000 * (v(vdd) - v(xdut.xopen.xmacro.xcore_src)"
+            " - @n.xdut.xopen.xmacro.x22.nsg13_lv_nmos[vdss])") in cards
+    assert "let gm1 = gm1 + @n.xdut.xopen.xmacro.x20.nsg13_lv_nmos[gm]" in cards
+    assert [card for card in cards if card.startswith("let rpar = rpar")] == [
+        "let rpar = rpar + @n.xdut.xopen.xmacro.x30.nr1[r_ac]", "let rpar = rpar + @n.xdut.xopen.xmacro.x31.nr1[r_ac]"]
+    with pytest.raises(MeasureError):
+        rfbench.margin_cards((CASES / "macro_flat_core.spice").read_text().replace("X20 xcore_casc gate", "X20 xcore_casc lg_a"))
+
+
+# ============================================================================
+# Standby and wake-up measurements
+# ============================================================================
+
+def test_crossing_time_known_answer_and_direction():
+    time = np.linspace(0, 10e-9, 11)
+    ramp = np.array([0, 0, 0.3, 0.9, 1.2, 1.2, 1.2, 0.9, 0.3, 0, 0])
+    assert rfmeas.crossing_time(time, ramp, 0.6) == pytest.approx(2.5e-9)
+    assert rfmeas.crossing_time(time, ramp, 0.6, rising=False) == pytest.approx(7.5e-9)
+    assert rfmeas.crossing_time(time, np.concatenate([ramp[:6], ramp[:5]]), 0.6, after=4e-9) == pytest.approx(8.5e-9)
+    with pytest.raises(MeasureError):
+        rfmeas.crossing_time(time, ramp, 0.6, after=8e-9)
+    with pytest.raises(MeasureError):
+        rfmeas.crossing_time(time, np.zeros(11), 0.6)
+
+
+def envelope_tone(envelope, stop=100e-9, frequency=4e9):
+    time = np.linspace(0, stop, int(stop * frequency * 64) + 1)
+    return time, envelope(time) * np.sin(2 * np.pi * frequency * time)
+
+
+def test_settling_time_known_answer():
+    # amplitude 0.5 until 30 ns, then 1.0: settled at the end of the 30 ns window
+    time, wave = envelope_tone(lambda t: np.where(t < 30e-9, 0.5, 1.0))
+    settled, errors = rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 1.0, 0.5, 1e-9)
+    assert settled == pytest.approx(30e-9, abs=1e-12)
+    assert errors[0] == pytest.approx(-6.02, abs=0.01)
+    assert errors[-1] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_settling_time_takes_the_last_excursion_of_either_sign():
+    low_late = lambda t: np.where((t > 60e-9) & (t < 62e-9), 0.9, 1.0)
+    high_late = lambda t: np.where((t > 60e-9) & (t < 62e-9), 1.1, 1.0)
+    for envelope in (low_late, high_late):
+        time, wave = envelope_tone(lambda t: np.where(t < 10e-9, 0.5, envelope(t)))
+        settled, _ = rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 1.0, 0.5, 1e-9)
+        assert settled == pytest.approx(62e-9, abs=1e-12)
+    time, wave = envelope_tone(lambda t: np.ones_like(t))
+    assert rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 1.0, 0.5, 1e-9)[0] == 0.0
+
+
+def test_settling_time_refuses_a_record_that_never_settles_or_a_bad_reference():
+    time, wave = envelope_tone(lambda t: np.where(t < 99e-9, 1.0, 0.5))
+    with pytest.raises(MeasureError):
+        rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 1.0, 0.5, 1e-9)
+    time, wave = envelope_tone(lambda t: np.ones_like(t))
+    with pytest.raises(MeasureError):
+        rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 0.0, 0.5, 1e-9)
+    with pytest.raises(MeasureError):
+        rfmeas.settling_time(time, wave, 4e9, 0.0, 200e-9, 1.0, 0.5, 1e-9)
+
+
+def test_standby_readings_known_answer():
+    time = np.linspace(0, 6e-6, 6001)
+    active = np.where(time < 1e-6, 1.2, 0.0)
+    # 10 mA while active, then 3 uA decaying to 1 uA with a 1 us time constant
+    current = np.where(time < 1e-6, 10e-3, 1e-6 + 2e-6 * np.exp(-(time - 1e-6) / 1e-6))
+    (first, second), entry = rfbench.standby_readings(time, current, active, 1.2)
+    assert entry == pytest.approx(1e-6, abs=1e-9)
+    assert first == pytest.approx(1 + 2 * math.exp(-2), rel=1e-3)
+    assert second == pytest.approx(1 + 2 * math.exp(-3), rel=1e-3)
+    with pytest.raises(MeasureError):
+        rfbench.standby_readings(time[:3500], current[:3500], active[:3500], 1.2)
+    with pytest.raises(MeasureError):
+        rfbench.standby_readings(time, current, np.full_like(time, 1.2), 1.2)
