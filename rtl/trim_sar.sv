@@ -8,10 +8,13 @@ module trim_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       en,
     output logic [3:0] code,
     output logic       strobe,
     output logic       search,
-    output logic       done
+    output logic       done,
+    output logic       active,
+    output logic       wake
 );
 
     // ------------------------------------------------------------------------
@@ -93,6 +96,46 @@ module trim_sar (
                 end
 
             endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Standby request
+    // ------------------------------------------------------------------------
+    // en comes from another clock domain and is read only behind two flops.
+    // active is set in reset and held until done, so a standby request during
+    // the search waits for the code and no en pulse can reach the search.
+    // active and wake leave straight from flops because they drive macro pins.
+
+    logic       en_meta;
+    logic       en_sync;
+    logic       active_next;
+    logic [1:0] wake_left;
+
+    assign active_next = en_sync | ~done;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta   <= 1'b0;
+            en_sync   <= 1'b0;
+            active    <= 1'b1;
+            wake      <= 1'b0;
+            wake_left <= 2'd0;
+        end else begin
+            en_meta <= en;
+            en_sync <= en_meta;
+            active  <= active_next;
+
+            // three clocks of wake after active rises
+            // No wake at power-up, because active is high from reset on.
+            if (!active && active_next) begin
+                wake      <= 1'b1;
+                wake_left <= 2'd2;
+            end else if (wake_left != 2'd0) begin
+                wake_left <= wake_left - 2'd1;
+            end else begin
+                wake      <= 1'b0;
+            end
         end
     end
 

@@ -9,25 +9,30 @@
 // order fixed. The first node of each list is the most significant bit.
 
 module trim_sar_cosim (
-    input  logic [2:0] inputs,
-    output logic [6:0] outputs
+    input  logic [3:0] inputs,
+    output logic [8:0] outputs
 );
 
     logic [3:0] code;
     logic       strobe;
     logic       search;
     logic       done;
+    logic       active;
+    logic       wake;
 
     trim_sar sar (
-        .clk    (inputs[2]),
-        .rst_n  (inputs[1]),
-        .cmp    (inputs[0]),
+        .clk    (inputs[3]),
+        .rst_n  (inputs[2]),
+        .cmp    (inputs[1]),
+        .en     (inputs[0]),
         .code   (code),
         .strobe (strobe),
         .search (search),
-        .done   (done)
+        .done   (done),
+        .active (active),
+        .wake   (wake)
     );
 
-    assign outputs = {done, search, strobe, code};
+    assign outputs = {wake, active, done, search, strobe, code};
 
 endmodule
