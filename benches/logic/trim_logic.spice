@@ -3,13 +3,14 @@
 * ----------------------------------------------------------------------------
 * The d_cosim model loads trim_sar_cosim.vvp from the folder that ngspice runs
 * in, so the bench compiles it there first (benches/logic/build_cosim.sh).
-* Needs .param vdd and the kit's sg13g2_stdcell.spice.
+* Needs .param vdd, the kit's sg13g2_stdcell.spice and a bench source on en.
 * Icarus runs once per ngspice process ("This VVP simulation has already run
 * and can not be reused"), so a run holds one search transient and no reset
 * may come before it. The held code after it needs no Icarus.
 * hold=1 holds code_hold with strobe and search low. hold=2 runs the tester's
 * check on the pins: code_hold, a strobe, code_next, a second strobe when
-* strobe_next=1, then search falls and code_hold returns.
+* strobe_next=1, then search falls and code_hold returns. Both hold modes keep
+* active high and wake low, and leave en unread.
 
 .param hold=0 code_hold=6 code_next=7 strobe_next=1
 
@@ -35,6 +36,8 @@ xlogic_code3   code3   logic_code3   vdd_logic  0  sg13g2_buf_1
 xlogic_strobe  strobe  logic_strobe  vdd_logic  0  sg13g2_buf_1
 xlogic_search  search  logic_search  vdd_logic  0  sg13g2_buf_1
 xlogic_done    done    logic_done    vdd_logic  0  sg13g2_buf_1
+xlogic_active  active  logic_active  vdd_logic  0  sg13g2_buf_1
+xlogic_wake    wake    logic_wake    vdd_logic  0  sg13g2_buf_1
 
 * comparator output, also a load in hold
 xlogic_cmp     logic_cmp  cmp        vdd_logic  0  sg13g2_buf_1
@@ -52,6 +55,8 @@ vlogic_code3   logic_code3   0  {vdd * (floor(code_hold / 8) - 2 * floor(code_ho
 vlogic_strobe  logic_strobe  0  0
 vlogic_search  logic_search  0  0
 vlogic_done    logic_done    0  {vdd}
+vlogic_active  logic_active  0  {vdd}
+vlogic_wake    logic_wake    0  0
 
 .elseif (hold == 2)
 
@@ -85,6 +90,8 @@ vlogic_strobe  logic_strobe  0  pwl(0 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0
 +                                   610n 0 610.1n {vdd * strobe_next} 710n {vdd * strobe_next} 710.1n 0)
 vlogic_search  logic_search  0  pwl(0 0 100n 0 100.1n {vdd} 720n {vdd} 720.1n 0)
 vlogic_done    logic_done    0  {vdd}
+vlogic_active  logic_active  0  {vdd}
+vlogic_wake    logic_wake    0  0
 
 .else
 
@@ -97,15 +104,15 @@ vlogic_done    logic_done    0  {vdd}
 * The first node of each d_cosim list is the most significant bit of the
 * wrapper's vector.
 
-alogic_in    [clk rst_n logic_cmp]
-+            [logic_d_clk logic_d_rst_n logic_d_cmp]                logic_adc
-alogic_sar   [logic_d_clk logic_d_rst_n logic_d_cmp]
-+            [logic_d_done logic_d_search logic_d_strobe
+alogic_in    [clk rst_n logic_cmp en]
++            [logic_d_clk logic_d_rst_n logic_d_cmp logic_d_en]     logic_adc
+alogic_sar   [logic_d_clk logic_d_rst_n logic_d_cmp logic_d_en]
++            [logic_d_wake logic_d_active logic_d_done logic_d_search logic_d_strobe
 +             logic_d_code3 logic_d_code2 logic_d_code1 logic_d_code0]  logic_sar
 alogic_out   [logic_d_code0 logic_d_code1 logic_d_code2 logic_d_code3
-+             logic_d_strobe logic_d_search logic_d_done]
++             logic_d_strobe logic_d_search logic_d_done logic_d_active logic_d_wake]
 +            [logic_code0 logic_code1 logic_code2 logic_code3
-+             logic_strobe logic_search logic_done]                   logic_dac
++             logic_strobe logic_search logic_done logic_active logic_wake]  logic_dac
 
 .model logic_adc  adc_bridge  in_low={vdd / 2}    in_high={vdd / 2}
 +                             rise_delay=50p      fall_delay=50p
