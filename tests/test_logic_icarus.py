@@ -47,6 +47,22 @@ def test_count_missing_or_garbled_fails(text):
         sar_icarus.extract_count(text, "failures")
 
 
+def test_zero_counts_pass():
+    sar_icarus.check_zero("wrong_reset_values = 0\nunknown_outputs = 3\n", ("wrong_reset_values",))
+
+
+@pytest.mark.parametrize("text", [
+    "wrong_reset_values = 1\n",
+    "wrong_reset_values = 12\nunknown_outputs = 0\n",
+    "unknown_outputs = 0\n",
+    "wrong_reset_values = none\n",
+    "wrong_reset_values = 0\nwrong_reset_values = 0\n",
+])
+def test_zero_counts_nonzero_missing_or_garbled_fail(text):
+    with pytest.raises(RunError):
+        sar_icarus.check_zero(text, ("wrong_reset_values",))
+
+
 # ============================================================================
 # Benches
 # ============================================================================
@@ -107,3 +123,68 @@ def test_bench_counts_a_model_without_finite_iip3(tmp_path):
     (tmp_path / "lna_model.sv").write_text(broken)
     _, count, output = sar_icarus.run("bench", parameters=PARAMETERS, model=tmp_path / "lna_model.sv")
     assert count > 0 and "IIP3" in output
+
+
+# ============================================================================
+# Standby request
+# ============================================================================
+# Each case runs at the four corners of the parameter folder and reports its
+# own failures, so a planted slip shows up in the cases that it breaks.
+
+STANDBY_CASES = ("en low at release", "standby at the MSB strobe",
+                 "en pulses during the search", "en toggling after done")
+
+
+def case_failures(output):
+    return {(case, corner): int(count) for case, corner, count in
+            re.findall(r"^sar_bench: (.+) at (\w+), (\d+) failures$", output, re.MULTILINE)}
+
+
+def planted_rtl(tmp_path, old, new):
+    """A copy of trim_sar with one deliberate test bug."""
+    text = (ROOT / "rtl" / "trim_sar.sv").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "trim_sar.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_standby_cases_run_at_every_corner():
+    _, count, output = sar_icarus.run("bench", parameters=PARAMETERS)
+    assert count == 0
+    assert case_failures(output) == {(case, corner): 0 for case in STANDBY_CASES
+                                     for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")}
+
+
+def test_standby_not_deferred_fails(tmp_path):
+    rtl = planted_rtl(tmp_path, "assign active_next = en_sync | ~done;",
+                      "assign active_next = en_sync;")
+    _, count, output = sar_icarus.run("bench", parameters=PARAMETERS, rtl=rtl)
+    failures = case_failures(output)
+    assert count > 0
+    assert failures[("standby at the MSB strobe", "tt")] > 0
+    assert failures[("en low at release", "ff_cold")] > 0
+
+
+def test_wake_of_two_clocks_fails(tmp_path):
+    rtl = planted_rtl(tmp_path, "wake_left <= 2'd2;", "wake_left <= 2'd1;")
+    _, count, output = sar_icarus.run("bench", parameters=PARAMETERS, rtl=rtl)
+    assert count > 0
+    assert case_failures(output)[("en toggling after done", "ss_hot")] > 0
+
+
+def test_one_flop_synchroniser_fails(tmp_path):
+    rtl = planted_rtl(tmp_path, "en_sync <= en_meta;", "en_sync <= en;")
+    _, count, output = sar_icarus.run("bench", parameters=PARAMETERS, rtl=rtl)
+    assert count > 0 and "changes of active" in output
+
+
+def test_reset_with_active_low_fails(tmp_path):
+    rtl = planted_rtl(tmp_path, "active    <= 1'b1;", "active    <= 1'b0;")
+    with pytest.raises(RunError, match="wrong_reset_values"):
+        sar_icarus.run("reset", rtl=rtl)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(RunError):
+        sar_icarus.run("reset", rtl=tmp_path / "trim_sar.sv")

@@ -22,6 +22,24 @@ module sar_bench_tb;
     localparam real TARGET_FRACTION = 0.5;    // sweep target within a code step
     localparam real STOP_NS         = 2500.0; // clock pause, a whole number of periods
     localparam int  CORNERS         = 4;
+    localparam int  DONE_EDGE       = 10;
+    localparam int  SYNC_EDGES      = 2;
+    localparam int  WAKE_CLOCKS     = 3;
+    localparam int  MSB_STROBE_EDGE = 3;
+    localparam real REQUEST_NS      = 2000.0; // standby request at the MSB strobe
+    localparam int  TOGGLE_STEPS    = 20;
+
+    // en pulses during a search, and en levels after done, in ns from release
+    // or from the clock's falling edge. No step ends on a rising edge.
+    real  strobe_offsets [0:2] = '{1.0, 50.0, 99.0};
+    real  pulse_starts   [0:2] = '{60.0, 140.0, 640.0};
+    real  pulse_widths   [0:5] = '{20.0, 50.0, 100.0, 150.0, 300.0, 700.0};
+    logic toggle_levels  [0:TOGGLE_STEPS - 1] = '{0, 1, 0, 1, 0, 1, 0, 1, 0, 1,
+                                                  0, 1, 0, 1, 0, 1, 0, 1, 0, 1};
+    real  toggle_ns      [0:TOGGLE_STEPS - 1] = '{500.0, 800.0, 100.0, 400.0, 30.0,
+                                                  310.0, 40.0,  160.0, 130.0, 60.0,
+                                                  600.0, 100.0, 500.0, 100.0, 100.0,
+                                                  1000.0, 521.0, 598.0, 500.0, 502.0};
 
     localparam int MODEL      = 0;
     localparam int STUCK_LOW  = 1;
@@ -31,10 +49,14 @@ module sar_bench_tb;
     logic       clock_run = 1'b1;
     logic       rst_n = 1'b0;
     logic       cmp = 1'b0;
+    logic       en = 1'b1;
     logic [3:0] code;
     logic       strobe;
     logic       search;
     logic       done;
+    logic       active;
+    logic       wake;
+    logic [3:0] undisturbed [0:CORNERS - 1];
 
     int     corner = 0;
     int     mode = MODEL;
@@ -48,10 +70,13 @@ module sar_bench_tb;
         .clk    (clk),
         .rst_n  (rst_n),
         .cmp    (cmp),
+        .en     (en),
         .code   (code),
         .strobe (strobe),
         .search (search),
-        .done   (done)
+        .done   (done),
+        .active (active),
+        .wake   (wake)
     );
 
     // The clock toggles on a fixed 50 ns grid while clock_run is high, so a
@@ -178,6 +203,78 @@ module sar_bench_tb;
     endfunction
 
     // ------------------------------------------------------------------------
+    // Standby reference
+    // ------------------------------------------------------------------------
+    // Edge n is the nth rising clock edge after reset is released. active is
+    // high up to the edge after done and then takes en as sampled SYNC_EDGES
+    // edges earlier. wake is high for WAKE_CLOCKS clocks from every edge that
+    // raises active. The bench never moves en on a rising clock edge.
+
+    integer edges = 0;
+    logic   en_sampled [1:SYNC_EDGES];
+    logic   active_expected = 1'b1;
+    logic   active_after_edge;
+    logic   wake_expected = 1'b0;
+    integer wake_end = 0;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edges           = 0;
+            for (int k = 1; k <= SYNC_EDGES; k++)
+                en_sampled[k] = 1'b0;
+            active_expected = 1'b1;
+            wake_expected   = 1'b0;
+            wake_end        = 0;
+        end else begin
+            edges++;
+            active_after_edge = edges <= DONE_EDGE || en_sampled[SYNC_EDGES];
+            if (!active_expected && active_after_edge)
+                wake_end = edges + WAKE_CLOCKS;
+            active_expected = active_after_edge;
+            wake_expected   = edges < wake_end;
+            for (int k = SYNC_EDGES; k > 1; k--)
+                en_sampled[k] = en_sampled[k - 1];
+            en_sampled[1] = en;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Standby monitors
+    // ------------------------------------------------------------------------
+    // wake must rise together with active and fall WAKE_CLOCKS periods after
+    // the last rise of active, unless a reset cuts it. The bench clock has no
+    // delay to the outputs, so the times are exact.
+
+    realtime active_rise_time = 0.0;
+    realtime active_change_time = 0.0;
+    integer  active_changes = 0;
+    integer  search_starts = 0;
+
+    always @(active) begin
+        active_change_time = $realtime;
+        active_changes++;
+        if (active === 1'b1)
+            active_rise_time = $realtime;
+    end
+
+    always @(posedge search) search_starts++;
+
+    always @(posedge wake) begin
+        #1;
+        checks++;
+        if (active_rise_time != $realtime - 1.0)
+            fail($sformatf("wake rose %.1f ns after active", $realtime - 1.0 - active_rise_time));
+    end
+
+    always @(negedge wake) begin
+        if (rst_n === 1'b1) begin
+            checks++;
+            if ($realtime - active_rise_time != WAKE_CLOCKS * PERIOD)
+                fail($sformatf("wake fell %.1f ns after active rose", $realtime - active_rise_time));
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Checks
     // ------------------------------------------------------------------------
 
@@ -186,14 +283,26 @@ module sar_bench_tb;
         $display("sar_bench: FAIL %s at %0t", what, $realtime);
     endtask
 
+    // active and wake are held to the standby reference in every check
     task automatic expect_outputs(input string what, input logic [3:0] want_code,
                                   input logic want_strobe, input logic want_search,
                                   input logic want_done);
         checks++;
-        if ({code, strobe, search, done} !== {want_code, want_strobe, want_search, want_done})
-            fail($sformatf("%s: code %b strobe %b search %b done %b, expected %b %b %b %b",
-                           what, code, strobe, search, done,
-                           want_code, want_strobe, want_search, want_done));
+        if ({code, strobe, search, done, active, wake}
+                !== {want_code, want_strobe, want_search, want_done, active_expected, wake_expected})
+            fail($sformatf({"%s: code %b strobe %b search %b done %b active %b wake %b, ",
+                            "expected %b %b %b %b %b %b"},
+                           what, code, strobe, search, done, active, wake,
+                           want_code, want_strobe, want_search, want_done,
+                           active_expected, wake_expected));
+    endtask
+
+    // the standby pins on their own, against values given by the case
+    task automatic expect_standby(input string what, input logic want_active, input logic want_wake);
+        checks++;
+        if ({active, wake} !== {want_active, want_wake})
+            fail($sformatf("%s: active %b wake %b, expected %b %b",
+                           what, active, wake, want_active, want_wake));
     endtask
 
     // Outputs after clock edge n of a search (n = 1 is the first edge after
@@ -234,6 +343,7 @@ module sar_bench_tb;
         rst_n = 1'b0;
         repeat (2) @(negedge clk);
         expect_outputs("in reset", 4'b0000, 1'b0, 1'b0, 1'b0);
+        search_starts = 0;
         @(negedge clk) rst_n = 1'b1;
     endtask
 
@@ -253,6 +363,30 @@ module sar_bench_tb;
             expect_cycle(edge_count, what);
         end
         clock_run = 1'b1;
+    endtask
+
+    // a search that en must not disturb, held to the code of the same corner
+    // with en high
+    task automatic expect_undisturbed(input string what);
+        checks++;
+        if (search_starts != 1)
+            fail($sformatf("%s: %0d searches since reset", what, search_starts));
+        expect_settled(what, undisturbed[corner]);
+    endtask
+
+    // search edges with en moved by the case, active high and wake low to done
+    task automatic follow_request(input integer last, input string what);
+        for (int n = 1; n <= last; n++) begin
+            @(negedge clk);
+            expect_cycle(n, what);
+            if (n <= DONE_EDGE)
+                expect_standby($sformatf("%s, edge %0d", what, n), 1'b1, 1'b0);
+        end
+    endtask
+
+    task automatic report_case(input string what, input integer failures_before);
+        $display("sar_bench: %s at %s, %0d failures", what, corner_name(corner),
+                 failures - failures_before);
     endtask
 
     // target between code position and the next, below code 0 and above 15 too
@@ -336,6 +470,7 @@ module sar_bench_tb;
                                corner_name(index), expected_result(), largest_below_target()));
             $display("sar_bench: %s settles at code %0d, model gain %.3f dB against %.1f dB",
                      corner_name(index), code, gain_of(code), target_db);
+            undisturbed[index] = code;
         end
 
         // comparator stuck at one value
@@ -397,6 +532,117 @@ module sar_bench_tb;
             @(negedge clk);
             expect_outputs("hold", expected_result(), 1'b0, 1'b0, 1'b1);
         end
+
+        // ====================================================================
+        // Standby request at every corner
+        // ====================================================================
+
+        target_db = TARGET_DB;
+        mode = MODEL;
+        for (int index = 0; index < CORNERS; index++) begin
+            integer  failures_before;
+            integer  return_edge;
+            integer  changes_before;
+            integer  last_edge;
+            realtime step_start;
+            realtime latency;
+            string   what;
+
+            corner = index;
+
+            // en low at reset release
+            failures_before = failures;
+            en = 1'b0;
+            start_search();
+            for (int n = 1; n <= DONE_EDGE + 10; n++) begin
+                @(negedge clk);
+                expect_cycle(n, "en low at release");
+                expect_standby($sformatf("en low at release, edge %0d", n), n <= DONE_EDGE, 1'b0);
+            end
+            expect_undisturbed("en low at release");
+            report_case("en low at release", failures_before);
+
+            // en falling at the MSB strobe and rising 2 us later
+            failures_before = failures;
+            return_edge = MSB_STROBE_EDGE + $rtoi(REQUEST_NS / PERIOD) + 1 + SYNC_EDGES;
+            foreach (strobe_offsets[k]) begin
+                what = $sformatf("standby %.0f ns into the MSB strobe", strobe_offsets[k]);
+                en = 1'b1;
+                start_search();
+                fork
+                    begin
+                        @(posedge strobe);
+                        #(strobe_offsets[k]) en = 1'b0;
+                        #(REQUEST_NS) en = 1'b1;
+                    end
+                    for (int n = 1; n <= return_edge + WAKE_CLOCKS + 3; n++) begin
+                        @(negedge clk);
+                        expect_cycle(n, what);
+                        expect_standby($sformatf("%s, edge %0d", what, n),
+                                       n <= DONE_EDGE || n >= return_edge,
+                                       n >= return_edge && n < return_edge + WAKE_CLOCKS);
+                    end
+                join
+                expect_undisturbed(what);
+            end
+            report_case("standby at the MSB strobe", failures_before);
+
+            // en pulses shorter than the search, low on high en and high on low
+            failures_before = failures;
+            for (int polarity = 0; polarity < 2; polarity++)
+                foreach (pulse_widths[w])
+                    foreach (pulse_starts[t]) begin
+                        what = $sformatf("%s pulse of %.0f ns at %.0f ns",
+                                         polarity ? "high" : "low", pulse_widths[w], pulse_starts[t]);
+                        en = (polarity == 0);
+                        start_search();
+                        fork
+                            begin
+                                #(pulse_starts[t]) en = ~en;
+                                #(pulse_widths[w]) en = ~en;
+                            end
+                            follow_request(DONE_EDGE + 14, what);
+                        join
+                        expect_undisturbed(what);
+                    end
+            report_case("en pulses during the search", failures_before);
+
+            // en toggling after done
+            failures_before = failures;
+            en = 1'b1;
+            start_search();
+            follow_request(14, "before toggling");
+            last_edge = 14 + SYNC_EDGES + WAKE_CLOCKS + 2;
+            foreach (toggle_ns[k])
+                last_edge += $rtoi(toggle_ns[k] / PERIOD) + 1;
+            fork
+                foreach (toggle_ns[k]) begin
+                    step_start = $realtime;
+                    changes_before = active_changes;
+                    en = toggle_levels[k];
+                    #(toggle_ns[k]);
+
+                    // after a settled level, one change of active 2 to 3 clocks on
+                    if (k > 0 && toggle_ns[k] >= 400.0 && toggle_ns[k - 1] >= 400.0) begin
+                        latency = active_change_time - step_start;
+                        checks++;
+                        if (active_changes - changes_before != 1
+                                || latency <= SYNC_EDGES * PERIOD
+                                || latency > (SYNC_EDGES + 1) * PERIOD)
+                            fail($sformatf("en to %b: %0d changes of active, the last %.1f ns on",
+                                           toggle_levels[k], active_changes - changes_before,
+                                           latency));
+                    end
+                end
+                for (int n = 15; n <= last_edge; n++) begin
+                    @(negedge clk);
+                    expect_cycle(n, "en toggling after done");
+                end
+            join
+            expect_undisturbed("en toggling after done");
+            report_case("en toggling after done", failures_before);
+        end
+        en = 1'b1;
 
         if (checks < 1000) begin
             $display("sar_bench: only %0d checks made", checks);

@@ -17,11 +17,12 @@ TIMEOUT_S = 300
 # Benches
 # ============================================================================
 
-# source, figure, whether it runs around the model
+# source, figure, whether it runs around the model, counts that must be zero
 BENCHES = {
-    "reset": ("sar_reset_tb.sv", "unknown_outputs", False),
-    "bench": ("sar_bench_tb.sv", "failures", True),
+    "reset": ("sar_reset_tb.sv", "unknown_outputs", False, ("wrong_reset_values",)),
+    "bench": ("sar_bench_tb.sv", "failures", True, ()),
 }
+RTL = ROOT / "rtl" / "trim_sar.sv"
 MODEL = ROOT / "model" / "lna_model.sv"
 PARAMETERS = ROOT / "model" / "parameters"
 
@@ -45,13 +46,21 @@ def extract_count(text, name):
     return int(found[0])
 
 
+def check_zero(text, names):
+    """Raise unless every count in names is printed once and is zero."""
+    for name in names:
+        count = extract_count(text, name)
+        if count != 0:
+            raise RunError(f"{name} = {count}")
+
+
 # ============================================================================
 # Run
 # ============================================================================
 
-def run(bench, parameters=PARAMETERS, model=MODEL):
+def run(bench, parameters=PARAMETERS, model=MODEL, rtl=RTL):
     """Figure of one bench, whose model reads its corners from the folder parameters."""
-    source, name, with_model = BENCHES[bench]
+    source, name, with_model, zero_counts = BENCHES[bench]
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RunError(f"{tool} not found")
@@ -60,7 +69,7 @@ def run(bench, parameters=PARAMETERS, model=MODEL):
     build.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=build, prefix=f"sar_{bench}_") as folder:
         image = Path(folder) / f"sar_{bench}.vvp"
-        compile_command = ["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "trim_sar.sv")]
+        compile_command = ["iverilog", "-g2012", "-o", str(image), str(rtl)]
         if with_model:
             compile_command[2:2] = [f'-Psar_bench_tb.PARAMETER_FOLDER="{Path(parameters).resolve()}"']
             compile_command.append(str(model))
@@ -78,7 +87,9 @@ def run(bench, parameters=PARAMETERS, model=MODEL):
     output = simulated.stdout + simulated.stderr
     if simulated.returncode != 0:
         raise RunError(f"simulation failed (exit {simulated.returncode}):\n{output}")
-    return name, extract_count(output, name), output
+    count = extract_count(output, name)
+    check_zero(output, zero_counts)
+    return name, count, output
 
 
 def main(argv):
