@@ -56,10 +56,27 @@ def test_slack_keeps_negative_sign():
     assert hold == pytest.approx(-0.25, abs=1e-9)
 
 
-@pytest.mark.parametrize("case", ["slack_missing_corner.rpt", "slack_garbled.rpt"])
+# en's max delay adds a group named "path delay", listed before clk at the
+# slow corner and after it at the fast one, where it is smaller
+def test_slack_group_name_with_space():
+    setup, hold = figures.parse_slack(slack_case("slack_path_delay.rpt"))
+    assert setup == pytest.approx(9.61, abs=1e-9)
+    assert hold == pytest.approx(0.2401, abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["slack_missing_corner.rpt", "slack_garbled.rpt",
+                                  "slack_path_delay_garbled.rpt"])
 def test_slack_bad_report_fails(case):
     with pytest.raises(ReportError):
         figures.parse_slack(slack_case(case))
+
+
+@pytest.mark.parametrize("row", ["clk 1.0 2.0", "9.72", "path  delay 9.72", "path delay"])
+def test_slack_unreadable_row_fails(row):
+    text = slack_case("slack_known.rpt").replace("clk                                    41.5000", row)
+    assert row in text
+    with pytest.raises(ReportError):
+        figures.parse_slack(text)
 
 
 def test_slack_empty_report_fails():

@@ -11,6 +11,7 @@ from pathlib import Path
 
 STAGE = Path("ihp-sg13g2") / "trim_sar" / "base"
 CORNERS = ("slow", "fast")
+GROUP_ROW = re.compile(r"^\s*([A-Za-z_]\w*(?: [A-Za-z_]\w*)*)\s+(\S+)\s*$")
 
 ROUTE_COUNTS = (
     "detailedroute__route__drc_errors",
@@ -92,11 +93,13 @@ def parse_slack(text):
             continue
         if line.startswith("Group") or set(line.strip()) == {"-"}:
             continue
-        fields = line.split()
-        if len(fields) != 2:
+
+        # a group name can hold spaces ("path delay" for set_max_delay)
+        row = GROUP_ROW.match(line)
+        if not row:
             raise ReportError(f"unreadable slack line: {line!r}")
         try:
-            slack = float(fields[1])
+            slack = float(row.group(2))
         except ValueError as error:
             raise ReportError(f"unreadable slack line: {line!r}") from error
         if not math.isfinite(slack):
