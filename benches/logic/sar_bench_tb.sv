@@ -26,11 +26,12 @@ module sar_bench_tb;
     localparam int  SYNC_EDGES      = 2;
     localparam int  WAKE_CLOCKS     = 3;
     localparam int  MSB_STROBE_EDGE = 3;
-    localparam real REQUEST_NS      = 2000.0; // standby request at the MSB strobe
+    localparam real REQUEST_NS      = 2000.0; // standby from the MSB strobe
     localparam int  TOGGLE_STEPS    = 20;
 
-    // en pulses during a search, and en levels after done, in ns from release
-    // or from the clock's falling edge. No step ends on a rising edge.
+    // Times of en in ns, from the MSB strobe's rise (strobe_offsets), from
+    // reset release (pulse_starts) and from the falling clock edge after edge
+    // 14 (toggle steps). en never moves on a rising clock edge.
     real  strobe_offsets [0:2] = '{1.0, 50.0, 99.0};
     real  pulse_starts   [0:2] = '{60.0, 140.0, 640.0};
     real  pulse_widths   [0:5] = '{20.0, 50.0, 100.0, 150.0, 300.0, 700.0};
