@@ -19,6 +19,7 @@ TESTER_NS = 1300
 CMP_READ_NS = 2          # before strobe falls, while the latch holds
 SUPPLY_SETTLE_NS = 300   # after search falls
 SUPPLY_WINDOW_NS = 100
+STANDBY_LIMIT_UA = 1.0
 TESTER_COLUMNS = ["v(strobe)", "v(search)", "v(logic_cmp)", "v(code0)", "v(code1)", "v(code2)", "v(code3)",
                   "i(Vdd)"]
 
@@ -31,11 +32,12 @@ TESTER_COLUMNS = ["v(strobe)", "v(search)", "v(logic_cmp)", "v(code0)", "v(code1
 # much gm at the smallest current), so cmp at code 0 is only reported, and the
 # part passes on its S21. cmp at code 1 must still read 1, as the search saw.
 # At code 15 the trip lies beyond the top of the DAC and the part fails.
+# With active low the part must draw no more than the standby limit.
 
-STEPS = ("code", "cmp_at_code", "cmp_at_next", "s21_4g_db")
+STEPS = ("code", "cmp_at_code", "cmp_at_next", "s21_4g_db", "standby_ua")
 
 
-def check_steps(code, cmp_at_code, cmp_at_next, s21_db):
+def check_steps(code, cmp_at_code, cmp_at_next, s21_db, standby_ua):
     """Pass (True) or fail of each step of the check, None where a step is not judged."""
     if code not in range(TOP_CODE + 1):
         raise MeasureError(f"code {code!r} is not a trim code")
@@ -43,11 +45,14 @@ def check_steps(code, cmp_at_code, cmp_at_next, s21_db):
         raise MeasureError(f"cmp at the settled code read {cmp_at_code!r}")
     if (cmp_at_next is None) != (code == TOP_CODE) or cmp_at_next not in (None, 0, 1):
         raise MeasureError(f"cmp at the next code read {cmp_at_next!r} at code {code}")
+    if not isinstance(standby_ua, float) or not standby_ua >= 0:
+        raise MeasureError(f"the standby current read {standby_ua!r} uA")
     return {
         "code": code < TOP_CODE,
         "cmp_at_code": None if code == 0 else cmp_at_code == 0,
         "cmp_at_next": None if code == TOP_CODE else cmp_at_next == 1,
         "s21_4g_db": S21_WINDOW_DB[0] <= s21_db <= S21_WINDOW_DB[1],
+        "standby_ua": standby_ua <= STANDBY_LIMIT_UA,
     }
 
 
@@ -156,6 +161,11 @@ def tester(env):
         "reset",
         "sp lin 3 3.99g 4.01g",
         "wrdata tester_sp4g.txt S_2_1",
+        "alter vlogic_active = 0",
+        "op",
+        "let standby_ua = -1e6 * i(Vdd)",
+        "print standby_ua",
+        f"alter vlogic_active = {vdd:g}",
     ]
     lines += control(cards + curve_cards(vdd))
     build_logic(folder)
@@ -172,17 +182,19 @@ def tester(env):
     frequency, s = rfmeas.read_table(Path(folder, "tester_sp4g.txt"), ["S_2_1"])
     s21 = rfmeas.value_at(frequency, rfmeas.db20(s["S_2_1"]), 4e9)
     curve = code_curve(log)
+    standby_ua = rfmeas.printed_values(log, ["standby_ua"])["standby_ua"]
 
     # check
     cmp_at_code = readings[0]["cmp"]
     cmp_at_next = readings[1]["cmp"] if len(readings) > 1 else None
-    steps = check_steps(code, cmp_at_code, cmp_at_next, s21)
+    steps = check_steps(code, cmp_at_code, cmp_at_next, s21, standby_ua)
     print(f"code = {code}")
     print(f"cmp_at_code = {cmp_at_code}")
     if cmp_at_next is not None:
         print(f"cmp_at_next = {cmp_at_next}")
     print(f"supply_ma = {supply:.6g}")
     print(f"s21_4g_db = {s21:.6g}")
+    print(f"standby_ua = {standby_ua:.6g}")
     for index, value in enumerate(curve):
         print(f"supply_ma_code_{index} = {value:.6g}")
     for step in STEPS:
