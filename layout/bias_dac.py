@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import draw
-from draw import GRID, Routes, box, contacts, hbar, ntap_strip, pcell, port, ring, via
+from draw import GRID, Routes, box, contacts, hbar, ntap_strip, pcell, port, ring, vbar, via
 
 # ============================================================================
 # Device sizes (cells/bias_dac.spice)
@@ -19,60 +19,75 @@ from draw import GRID, Routes, box, contacts, hbar, ntap_strip, pcell, port, rin
 
 DEVICES = {
     # reference mirror and DAC units
-    "xmref":    ("nmos",    240.0,   4.0,   15),
-    "xmbase":   ("nmos",   427.68,   4.0,   27),
-    "xmbit0":   ("nmos",    47.52,   4.0,    3),
-    "xmbit1":   ("nmos",    95.04,   4.0,    6),
-    "xmbit2":   ("nmos",   190.08,   4.0,   12),
-    "xmbit3":   ("nmos",   380.16,   4.0,   24),
-    "xmcmp":    ("nmos",    260.0,   4.0,   16),
-    "xmrefn":   ("nmos",    240.0,   4.0,   15),
-    "xmpsink":  ("nmos",    120.0,   4.0,    8),
+    "xmref":     ("nmos",    240.0,    4.0,   15),
+    "xmbase":    ("nmos",   427.68,    4.0,   27),
+    "xmbit0":    ("nmos",    47.52,    4.0,    3),
+    "xmbit1":    ("nmos",    95.04,    4.0,    6),
+    "xmbit2":    ("nmos",   190.08,    4.0,   12),
+    "xmbit3":    ("nmos",   380.16,    4.0,   24),
+    "xmcmp":     ("nmos",    260.0,    4.0,   16),
+    "xmrefn":    ("nmos",    240.0,    4.0,   15),
+    "xmpsink":   ("nmos",    120.0,    4.0,    8),
     # cascodes
-    "xmcref":   ("nmos",    240.0,   1.0,   15),
-    "xmcbase":  ("nmos",   427.68,   1.0,   27),
-    "xmcbit0":  ("nmos",    47.52,   1.0,    3),
-    "xmcbit1":  ("nmos",    95.04,   1.0,    6),
-    "xmcbit2":  ("nmos",   190.08,   1.0,   12),
-    "xmcbit3":  ("nmos",   380.16,   1.0,   24),
-    "xmccmp":   ("nmos",    260.0,   1.0,   16),
-    "xmcrefn":  ("nmos",    240.0,   1.0,   15),
-    "xmcpsink": ("nmos",    120.0,   1.0,    8),
+    "xmcref":    ("nmos",    240.0,    1.0,   15),
+    "xmcbase":   ("nmos",   427.68,    1.0,   27),
+    "xmcbit0":   ("nmos",    47.52,    1.0,    3),
+    "xmcbit1":   ("nmos",    95.04,    1.0,    6),
+    "xmcbit2":   ("nmos",   190.08,    1.0,   12),
+    "xmcbit3":   ("nmos",   380.16,    1.0,   24),
+    "xmccmp":    ("nmos",    260.0,    1.0,   16),
+    "xmcrefn":   ("nmos",    240.0,    1.0,   15),
+    "xmcpsink":  ("nmos",    120.0,    1.0,    8),
+    # standby cut switches
+    "xcutbase":  ("nmos",      8.0,   0.13,    2),
+    "xcutbit0":  ("nmos",      1.0,   0.13,    1),
+    "xcutbit1":  ("nmos",      2.0,   0.13,    1),
+    "xcutbit2":  ("nmos",      4.0,   0.13,    1),
+    "xcutbit3":  ("nmos",      8.0,   0.13,    2),
+    "xcutcmp":   ("nmos",      8.0,   0.13,    2),
+    "xcutrefn":  ("nmos",      8.0,   0.13,    2),
+    "xcutpsink": ("nmos",      4.0,   0.13,    1),
     # steering switches
-    "xsbit0":   ("nmos",      6.0,  0.13,    1),
-    "xdbit0":   ("nmos",      6.0,  0.13,    1),
-    "xsbit1":   ("nmos",     12.0,  0.13,    2),
-    "xdbit1":   ("nmos",     12.0,  0.13,    2),
-    "xsbit2":   ("nmos",     24.0,  0.13,    4),
-    "xdbit2":   ("nmos",     24.0,  0.13,    4),
-    "xsbit3":   ("nmos",     48.0,  0.13,    8),
-    "xdbit3":   ("nmos",     48.0,  0.13,    8),
+    "xsbit0":    ("nmos",      6.0,   0.13,    1),
+    "xdbit0":    ("nmos",      6.0,   0.13,    1),
+    "xsbit1":    ("nmos",     12.0,   0.13,    2),
+    "xdbit1":    ("nmos",     12.0,   0.13,    2),
+    "xsbit2":    ("nmos",     24.0,   0.13,    4),
+    "xdbit2":    ("nmos",     24.0,   0.13,    4),
+    "xsbit3":    ("nmos",     48.0,   0.13,    8),
+    "xdbit3":    ("nmos",     48.0,   0.13,    8),
     # code inverters
-    "xinv0p":   ("pmos",      1.0,  0.13,    1),
-    "xinv0n":   ("nmos",      0.5,  0.13,    1),
-    "xinv1p":   ("pmos",      1.0,  0.13,    1),
-    "xinv1n":   ("nmos",      0.5,  0.13,    1),
-    "xinv2p":   ("pmos",      1.0,  0.13,    1),
-    "xinv2n":   ("nmos",      0.5,  0.13,    1),
-    "xinv3p":   ("pmos",      1.0,  0.13,    1),
-    "xinv3n":   ("nmos",      0.5,  0.13,    1),
+    "xinv0p":    ("pmos",      1.0,   0.13,    1),
+    "xinv0n":    ("nmos",      0.5,   0.13,    1),
+    "xinv1p":    ("pmos",      1.0,   0.13,    1),
+    "xinv1n":    ("nmos",      0.5,   0.13,    1),
+    "xinv2p":    ("pmos",      1.0,   0.13,    1),
+    "xinv2n":    ("nmos",      0.5,   0.13,    1),
+    "xinv3p":    ("pmos",      1.0,   0.13,    1),
+    "xinv3n":    ("nmos",      0.5,   0.13,    1),
     # output mirror and references
-    "xmvbp":    ("pmos",    220.0,   1.0,   22),
-    "xmvg":     ("pmos",    960.0,   1.0,   96),
-    "xmpref":   ("pmos",     40.0,   2.0,    4),
-    "xmrefp":   ("pmos",     80.0,   2.0,    8),
+    "xmvbp":     ("pmos",    220.0,    1.0,   22),
+    "xmvg":      ("pmos",    960.0,    1.0,   96),
+    "xmpref":    ("pmos",     40.0,    2.0,    4),
+    "xmrefp":    ("pmos",     80.0,    2.0,    8),
     # cascode bias and clamp
-    "xmvcas":   ("pmos",    240.0,   1.0,   24),
-    "xmcasn":   ("nmos",     3.45,  0.13,    1),
-    "xmcasp":   ("pmos",     80.0,   2.0,    8),
-    "xmcasd":   ("nmos",      8.0,  0.13,    4),
-    "xmclamp":  ("nmos",      8.0,  0.13,    2),
+    "xmvcas":    ("pmos",    240.0,    1.0,   24),
+    "xmcasn":    ("nmos",     3.45,   0.13,    1),
+    "xmcasp":    ("pmos",     80.0,    2.0,    8),
+    "xmcasd":    ("nmos",      8.0,   0.13,    4),
+    "xmclamp":   ("nmos",      8.0,   0.13,    2),
+    # standby inverter, pull-up and pull-downs
+    "xactp":     ("pmos",      1.0,   0.13,    1),
+    "xactn":     ("nmos",      0.5,   0.13,    1),
+    "xvbpup":    ("pmos",      4.0,   0.13,    1),
+    "xvgdown":   ("nmos",      2.0,   0.13,    1),
+    "xvcasdown": ("nmos",      2.0,   0.13,    1),
     # resistors and capacitor
-    "xrbias":   ("rppd",      1.0,  18.0,    0),
-    "xrcasc":   ("rppd",      0.5, 180.0,    0),
-    "xrcas":    ("rsil",      1.0, 420.0,    0),
-    "xrclamp":  ("rppd",      0.5,   6.0,    0),
-    "xccasc":   ("cmim",    51.64, 51.64,    0),
+    "xrbias":    ("rppd",      1.0,   18.0,    0),
+    "xrcasc":    ("rppd",      0.5,  180.0,    0),
+    "xrcas":     ("rsil",      1.0,  420.0,    0),
+    "xrclamp":   ("rppd",      0.5,    6.0,    0),
+    "xccasc":    ("cmim",    51.64,  51.64,    0),
 }
 
 # mirror, cascode, and the drain and output nets of the cascode
@@ -89,13 +104,27 @@ MIRRORS = [
 ]
 ARRAY = [mirror for mirror, _, _, _ in MIRRORS]
 
+# cut switch of each copy, its cascode drain net, and the cascode drain
+# column that takes the switch's output riser
+CUTS = {
+    "xmcpsink": ("xcutpsink", "cpsink", 0),
+    "xmcrefn":  ("xcutrefn",  "crefn",  1),
+    "xmcbase":  ("xcutbase",  "cbase",  1),
+    "xmcbit0":  ("xcutbit0",  "cbit0",  0),
+    "xmcbit1":  ("xcutbit1",  "cbit1",  0),
+    "xmcbit2":  ("xcutbit2",  "cbit2",  0),
+    "xmcbit3":  ("xcutbit3",  "cbit3",  1),
+    "xmccmp":   ("xcutcmp",   "ccmp",   1),
+}
+
 PORTS = ["iref", "code0", "code1", "code2", "code3", "vg", "vbp", "vcas",
-         "irefp", "irefn", "icmp", "vdd", "vss"]
+         "irefp", "irefn", "icmp", "active", "vdd", "vss"]
 
 # Metal4 tracks of the channel, bottom up
 NETS = ["iref", "nmir", "vbp", "vg", "vdd", "code0", "code1", "code2",
         "code3", "code0_n", "code1_n", "code2_n", "code3_n", "ncasc", "icmp",
-        "irefn", "pref", "irefp", "vcas", "nclamp", "ncasd", "ncas"]
+        "irefn", "pref", "irefp", "vcas", "nclamp", "ncasd", "ncas",
+        "active", "active_n"]
 
 # ============================================================================
 # Devices
@@ -234,10 +263,18 @@ def draw_array():
 # ============================================================================
 # The iref line in Metal2 joins the gate bars and ends before xmccmp, whose
 # gate is ncasc.
+#
+# Each copy's cut switch stands over its cascode, under the Metal4 channel,
+# with its tops aligned so that one Metal2 line takes active to every gate.
+# The switch's odd column takes the cascode drain on a short Metal3 riser
+# from below, and its even columns give the output riser at the column
+# where the copy's output left before, so no output line grows.
 
 CASCODE_ORDER = ["xmcpsink", "xmcrefn", "xmcbase", "xmcbit0", "xmcbit1",
                  "xmcbit2", "xmcbit3", "xmcref", "xmccmp"]
 SOURCE_Y, DRAIN_Y = 2.0, 12.0
+CUT_TOP  = 22.45
+ACTIVE_X = 5.5
 
 
 def draw_cascodes(y0):
@@ -257,7 +294,22 @@ def draw_cascodes(y0):
         if name != "xmccmp":
             for x in device.gates[::4]:
                 via(x, y0 + GATE_Y + 0.2, "Metal1", "Metal2")
-    return cascodes
+
+    # cut switches
+    cuts, gates = {}, []
+    top = y0 + CUT_TOP
+    for name, (cut_name, _, column) in CUTS.items():
+        _, w, _, ng = DEVICES[cut_name]
+        cut = Mos(cut_name, cascodes[name].drains()[column] - 0.15, top - w / ng)
+        cut.run_out(cut.drains(), cut.y - 0.6)
+        cut.tap(cut.sources(), cut.y + cut.wf / 2)
+        line = cut.gate_bar()
+        via(cut.gates[0], line, "Metal1", "Metal2")
+        gates.append(cut.gates[0])
+        cuts[name] = cut
+    hbar("Metal2", min(gates + [ACTIVE_X]) - 0.2, max(gates) + 0.2, line, 0.4)
+    ptap_strip(1.5, WIDTH - 1.5, top + 1.0, 1.5)
+    return cascodes, cuts, line
 
 
 # ============================================================================
@@ -269,7 +321,7 @@ def draw_cascodes(y0):
 
 CLAMP_X = 124.0
 
-def draw_switches(routes, cascodes, y0):
+def draw_switches(routes, cascodes, cuts, y0):
     ptap_strip(1.5, WIDTH - 1.5, y0 - 1.8, 1.5)
     obit_y, vdd_y, vbp_y = y0 + 1.0, y0 + 2.0, y0 + 3.0
     vdd_columns, vbp_columns = [], []
@@ -288,9 +340,9 @@ def draw_switches(routes, cascodes, y0):
         dump.tap(dump.drains(), vdd_y, False)
         vbp_columns += steer.drains()
         vdd_columns += dump.drains()
-        x_obit = cascode.drains()[1 if bit == 3 else 0]
-        routes.riser(f"obit{bit}", x_obit, [(cascode.y + DRAIN_Y, "Metal2"),
-                                            (obit_y, "Metal2")])
+        cut = cuts[f"xmcbit{bit}"]
+        routes.riser(f"obit{bit}", cut.cols[0], [(cut.y + cut.wf / 2, "Metal2"),
+                                                 (obit_y, "Metal2")])
         routes.drop(f"code{bit}", steer.gates[0], (steer.top + 0.38, "Metal1"))
         routes.drop(f"code{bit}_n", dump.gates[-1], (dump.top + 0.38, "Metal1"))
 
@@ -329,16 +381,19 @@ def draw_switches(routes, cascodes, y0):
 # Code inverters
 # ============================================================================
 # The NMOS half sits in the switch row and the PMOS half in the reference
-# row at the same x, so one riser carries code and one carries code_n.
+# row at the same x, so one riser carries code and one carries code_n. The
+# standby inverter follows the code inverters.
 
 INVERTER_X = 56.0
+INVERTERS  = [(f"xinv{bit}n", f"xinv{bit}p", f"code{bit}", f"code{bit}_n") for bit in range(4)]
+INVERTERS += [("xactn", "xactp", "active", "active_n")]
 
 
 def draw_inverters(routes, n_y, p_y):
-    for bit in range(4):
-        x = INVERTER_X + 2.4 * bit
-        low = Mos(f"xinv{bit}n", x, n_y)
-        high = Mos(f"xinv{bit}p", x, p_y)
+    for index, (n_name, p_name, net, net_n) in enumerate(INVERTERS):
+        x = INVERTER_X + 2.4 * index
+        low = Mos(n_name, x, n_y)
+        high = Mos(p_name, x, p_y)
         gates, drains = [], []
         for device in (low, high):
             device.rail(device.sources(), device.y - 1.3)
@@ -347,8 +402,33 @@ def draw_inverters(routes, n_y, p_y):
             hbar("Metal2", device.drains()[0], x + 1.6, y, 0.4)
             drains.append((y, "Metal2"))
             gates.append((device.gate_bar(), "Metal1"))
-        routes.drop(f"code{bit}", low.gates[0], *gates)
-        routes.drop(f"code{bit}_n", x + 1.4, *drains)
+        routes.drop(net, low.gates[0], *gates)
+        routes.drop(net_n, x + 1.4, *drains)
+
+
+# ============================================================================
+# Standby pull-downs
+# ============================================================================
+# vcas and vg are pulled to vss from the switch row, right of the clamp
+# devices. vcas takes its own riser to the channel, and vg rises to the
+# Metal2 strap of the xmvg drains in the unit row above.
+
+STANDBY_X = 143.5
+
+
+def draw_pulldowns(routes, y0, units_y):
+    for index, name in enumerate(["xvcasdown", "xvgdown"]):
+        x = STANDBY_X + 2.6 * index
+        device = Mos(name, x, y0)
+        device.rail(device.sources(), y0 - 1.3)
+        y = y0 + device.wf / 2
+        via(device.drains()[0], y, "Metal1", "Metal2")
+        hbar("Metal2", device.drains()[0], x + 1.6, y, 0.4)
+        routes.drop("active_n", device.gates[0], (device.gate_bar(), "Metal1"))
+        if name == "xvcasdown":
+            routes.drop("vcas", x + 1.4, (y, "Metal2"))
+        else:
+            routes.riser("vg", x + 1.4, [(y, "Metal2"), (units_y + 2.0, "Metal2")])
 
 
 # ============================================================================
@@ -378,14 +458,24 @@ def draw_units(routes, y0):
         units.append(device)
         x += device.width + 1.0
 
-    ntap_strip(ARRAY_X, x - 1.0, y0 - 1.8)
-    box("Metal1", units[0].gates[0], bar - 0.15, units[-1].gates[-1], bar + 0.15)
+    # standby pull-up on the end of the vbp bar
+    pull = Mos("xvbpup", x, y0)
+    pull.rail(pull.sources(), y0 - 1.3)
+    routes.drop("active", pull.gates[0], (pull.gate_bar(), "Metal1"))
+    x_link = pull.right + 0.6
+    via(pull.drains()[0], y0 + 2.0, "Metal1", "Metal2")
+    hbar("Metal2", pull.drains()[0], x_link + 0.2, y0 + 2.0, 0.4)
+    vbar("Metal2", x_link, y0 + 2.0, bar, 0.4)
+    via(x_link, bar, "Metal1", "Metal2")
+
+    ntap_strip(ARRAY_X, pull.right, y0 - 1.8)
+    box("Metal1", units[0].gates[0], bar - 0.15, x_link + 0.2, bar + 0.15)
     hbar("Metal2", units[0].cols[1] - 0.2, units[-1].cols[-2] + 0.2, y0 + 2.0, 0.4)
     routes.drop("vbp", 50.5, (bar, "Metal1"))
     routes.drop("vg", 12.0, (y0 + 2.0, "Metal2"))
     routes.drop("vcas", units[VG_UNITS // 2 + 1].cols[-2], (y0 + 5.0, "Metal2"))
     routes.drop("vdd", 30.0, (y0 - 1.3, "Metal1"))
-    return bar + 0.2, x - 1.0
+    return bar + 0.2, x_link + 0.2
 
 
 def draw_references(routes, y0):
@@ -493,7 +583,7 @@ def build():
 
     # cascodes and channel
     cascode_y = ROWS * ROW_PITCH + 1.8
-    cascodes = draw_cascodes(cascode_y)
+    cascodes, cuts, active_y = draw_cascodes(cascode_y)
     source_y, drain_y = cascode_y + SOURCE_Y, cascode_y + DRAIN_Y
     gate_y = cascode_y + GATE_Y + 0.2
     routes = Routes(gate_y + 1.6, NETS, PORTS)
@@ -511,16 +601,23 @@ def build():
                 *[(y, "Metal1") for y in nmir_bars])
     routes.drop("iref", cref.gates[-2], (gate_y, "Metal2"))
     routes.drop("ncasc", cascodes["xmccmp"].gates[6], (gate_y, "Metal1"))
+    for name, cut in cuts.items():
+        routes.riser(CUTS[name][1], cut.drains()[0], [(drain_y, "Metal2"), (cut.y - 0.6, "Metal1")])
     for _, cascode, _, output in MIRRORS:
         if output in routes.tracks and output != "nmir":
-            routes.drop(output, cascodes[cascode].gates[3], (drain_y, "Metal2"))
+            cut = cuts[cascode]
+            routes.drop(output, cut.cols[0], (cut.y + cut.wf / 2, "Metal2"))
+    routes.drop("active", ACTIVE_X, (active_y, "Metal2"))
 
     draw_cap(routes)
 
     # upper rows
-    switch_y = routes.top + 4.0
-    units_y = draw_switches(routes, cascodes, switch_y) + 5.0
+    # The two standby tracks run under the switch row's tap strip, which
+    # keeps the rows above, and the cell's outline, where they were.
+    switch_y = routes.top + 1.6
+    units_y = draw_switches(routes, cascodes, cuts, switch_y) + 5.0
     units_top, units_end = draw_units(routes, units_y)
+    draw_pulldowns(routes, switch_y, units_y)
     references_y = units_top + 2.6
     draw_inverters(routes, switch_y, references_y)
     references_top = draw_references(routes, references_y)

@@ -20,40 +20,47 @@ from draw import Mos, box, boxes, center, cut_array, label, pcell, ptap, snap, s
 
 DEVICES = {
     # input match and bias
-    "XC1":    ("cmim",    7.14,    7.14,   1),
-    "XCin":   ("cmim",   74.50,   74.50,   1),
-    "XMb":    ("nmos",   48.00,    0.13,  12),
-    "XRsb":   ("rsil",    4.00,    7.52,   1),
-    "XRbias": ("rppd",    0.50,   19.19,   1),
-    "XCvg":   ("cmim",   51.64,   51.64,   1),
-    "XCvcas": ("cmim",   51.64,   51.64,   1),
+    "XC1":     ("cmim",    7.14,    7.14,   1),
+    "XCin":    ("cmim",   74.50,   74.50,   1),
+    "XMb":     ("nmos",   48.00,    0.13,  12),
+    "XRsb":    ("rsil",    4.00,    7.52,   1),
+    "XRbias":  ("rppd",    0.50,   19.19,   1),
+    "XCvg":    ("cmim",   51.64,   51.64,   1),
+    "XCvcas":  ("cmim",   51.64,   51.64,   1),
     # input device and cascodes
-    "XM1":    ("nmos",  612.00,    0.13, 153),
-    "XM2":    ("nmos",  160.00,    0.13,  40),
-    "XM4":    ("nmos",   16.00,    0.13,   4),
+    "XM1":     ("nmos",  612.00,    0.13, 153),
+    "XM2":     ("nmos",  160.00,    0.13,  40),
+    "XM4":     ("nmos",   16.00,    0.13,   4),
     # feedback
-    "XRfb1":  ("rsil",    1.00,  213.27,   7),
-    "XRfb2":  ("rsil",    1.00,  105.86,   6),
-    "XCfb":   ("cmim",   26.03,   26.03,   1),
+    "XRfb1":   ("rsil",    1.00,  213.27,   7),
+    "XRfb2":   ("rsil",    1.00,  105.86,   6),
+    "XCfb":    ("cmim",   26.03,   26.03,   1),
     # load and peaking
-    "XRpar":  ("rsil",    2.00,   39.48,   3),
-    "XRload": ("rsil",    4.00,    0.50,   1),
-    "XRse":   ("rsil",    1.00,  134.33,   5),
+    "XRpar":   ("rsil",    2.00,   39.48,   3),
+    "XRload":  ("rsil",    4.00,    0.50,   1),
+    "XRse":    ("rsil",    1.00,  134.33,   5),
     # follower and sink
-    "XCc":    ("cmim",   44.94,   44.94,   1),
-    "XRg3":   ("rppd",    0.50,   38.65,   1),
-    "XM3":    ("nmos",   88.00,    0.13,  22),
-    "XMsp":   ("pmos",  240.00,    1.00,  24),
-    "XMsd":   ("nmos",   24.00,    0.50,   6),
-    "XRsd":   ("rsil",    1.00,   51.65,   4),
-    "XCsk":   ("cmim",   36.51,   36.51,   1),
-    "XMsk":   ("nmos",  864.00,    0.50, 216),
-    "XRsk":   ("rsil",   20.00,   27.90,   1),
-    "XCout":  ("cmim",   57.74,   57.74,   1),
+    "XCc":     ("cmim",   44.94,   44.94,   1),
+    "XRg3":    ("rppd",    0.50,   38.65,   1),
+    "XM3":     ("nmos",   88.00,    0.13,  22),
+    "XMsp":    ("pmos",  240.00,    1.00,  24),
+    "XMsd":    ("nmos",   24.00,    0.50,   6),
+    "XRsd":    ("rsil",    1.00,   51.65,   4),
+    "XCsk":    ("cmim",   36.51,   36.51,   1),
+    "XMsk":    ("nmos",  864.00,    0.50, 216),
+    "XRsk":    ("rsil",   20.00,   27.90,   1),
+    "XCout":   ("cmim",   57.74,   57.74,   1),
+    # standby
+    "XMwake":  ("pmos",   40.00,    0.13,   8),
+    "XMwkp":   ("pmos",    1.00,    0.13,   1),
+    "XMwkn":   ("nmos",    0.50,    0.13,   1),
+    "XMskoff": ("nmos",    2.00,    0.13,   1),
+    "XMactp":  ("pmos",    1.00,    0.13,   1),
+    "XMactn":  ("nmos",    0.50,    0.13,   1),
 }
 
 PORTS = ["rf_in", "rf_out", "lg_a", "lg_b", "ls", "lsh", "lse_a", "lse_b",
-         "fbr", "vg", "vcas", "vbp", "vdd", "vss"]
+         "fbr", "vg", "vcas", "vbp", "active", "wake", "vdd", "vss"]
 
 # Layout choices
 MB_UNIT     = 2      # Mb fingers per island in the M1 array
@@ -636,6 +643,121 @@ box("Metal5", csk["bottom"][2] - 0.5, y - 1.0, width - 0.08, y + 1.0)
 ring_stack(y, "right", "Metal5")
 
 # ============================================================================
+# Wake-up switch
+# ============================================================================
+# Mwake stands in its own well between Rbias and the M1 array, so that lg_b
+# is only its drain track and a short M2 drop onto the gate track at Rbias's
+# lower end. Its sources take vg on M2 across Rbias to the vg riser. The
+# well ties to Rpar's vdd riser on M4 and M3. Its inverter sits under the
+# vdd strap by the wake pin, and wake_n comes down on M4.
+
+x_wake = x_rbias + 1.57
+y_wake = y_array + finger + 0.8
+wake = Mos("XMwake", x_wake, y_wake, gate=False)
+wake.gate_strap("top", track=None)
+wk_lower, wk_upper = wake.tracks("top")
+lg_b_wake = wake.track(wake.drains(), *wk_lower)
+vg_wake = wake.track(wake.sources(), *wk_upper)
+box("Metal2", lg_b_wake[0], y_gate[0], lg_b_wake[0] + 0.8, lg_b_wake[3])
+box("Metal2", x_vg - 0.6, vg_wake[1] + 0.25, vg_wake[0] + 0.5, vg_wake[3] - 0.25)
+stack(x_vg - 0.6, vg_wake[1] + 0.25, x_vg + 0.6, vg_wake[3] - 0.25, "Metal2", "Metal4")
+
+y_wake_tap = wake.gate_metal[3] + 0.6
+pcell("ntap1", wake.x, y_wake_tap, w=snap(wake.right - wake.x), l=1.0)
+box("Metal1", wake.x, y_wake_tap, wake.right, y_wake_tap + 1.0)
+box("NWell", wake.x - 0.31, wake.y - 0.31, wake.right + 0.31, y_wake_tap + 1.3)
+
+# well tie
+x_tie_wake = wake.right - 0.8
+y_hop = rpar["bbox"][3] + 1.0
+stack(x_tie_wake - 0.4, y_wake_tap + 0.1, x_tie_wake + 0.4, y_wake_tap + 0.9, "Metal1", "Metal4")
+box("Metal4", x_tie_wake - 0.4, y_wake_tap + 0.1, x_tie_wake + 0.4, y_hop + 0.5)
+stack(x_tie_wake - 0.4, y_hop - 0.5, x_tie_wake + 0.4, y_hop + 0.5, "Metal3", "Metal4")
+box("Metal3", x_tie_wake - 0.4, y_hop - 0.5, center(rpar["b"])[0] + 0.6, y_hop + 0.5)
+
+# inverter under the vdd strap, the well tap right of the pMOS
+y_inverter = y_vdd[0] - 5.0
+wake_n_low = Mos("XMwkn", x_wake, y_inverter, gate=False)
+wake_n_high = Mos("XMwkp", x_wake + 2.0, y_inverter, gate=False)
+x_inverter_tap = wake_n_high.right + 0.7
+pcell("ntap1", x_inverter_tap, y_inverter, w=1.0, l=1.0)
+box("NWell", wake_n_high.x - 0.31, y_inverter - 0.31, x_inverter_tap + 1.24, y_inverter + 1.31)
+for device in (wake_n_low, wake_n_high):
+    device.gate_strap("bottom", track=None)
+box("Metal1", x_wake - 0.9, wake_n_low.gate_metal[1], wake_n_high.gate_metal[2], wake_n_low.gate_metal[3])
+
+# vss up to the ring under the strap, vdd from the pMOS source and the tap
+x_source = wake_n_low.cols[0]
+box("Metal1", x_source - 0.15, wake_n_low.top - 0.1, x_source + 0.08, height - 0.5)
+box("Metal1", wake_n_high.cols[1] - 0.08, y_inverter + 0.2, x_inverter_tap + 1.0, y_inverter + 0.8)
+box("Metal1", x_inverter_tap, y_inverter, x_inverter_tap + 1.0, y_vdd[0] + 1.0)
+stack(x_inverter_tap, y_vdd[0] + 0.1, x_inverter_tap + 1.0, y_vdd[0] + 0.9, "Metal1", "Metal3")
+
+# wake_n from the drains down to Mwake's gate bar on M4
+y_drains = y_inverter + 0.25
+for x in (wake_n_low.cols[1], wake_n_high.cols[0]):
+    stack(x - 0.08, y_drains - 0.13, x + 0.08, y_drains + 0.13, "Metal1", "Metal2")
+box("Metal2", wake_n_low.cols[1] - 0.2, y_drains - 0.2, wake_n_high.cols[0] + 0.2, y_drains + 0.2)
+x_wake_n = (wake_n_low.cols[1] + wake_n_high.cols[0]) / 2
+stack(x_wake_n - 0.4, y_drains - 0.2, x_wake_n + 0.4, y_drains + 0.2, "Metal2", "Metal4")
+box("Metal4", x_wake_n - 0.4, wake.gate_metal[1], x_wake_n + 0.4, y_drains + 0.2)
+stack(x_wake_n - 0.4, wake.gate_metal[1], x_wake_n + 0.4, wake.gate_metal[3], "Metal1", "Metal4")
+
+# wake from the top edge onto the gate bar
+x_wake_pin = x_wake - 0.5
+stack(x_wake_pin - 0.4, wake_n_low.gate_metal[1], x_wake_pin + 0.4, wake_n_low.gate_metal[3], "Metal1", "Metal4")
+wake_pin = box("Metal4", x_wake_pin - 0.4, wake_n_low.gate_metal[1], x_wake_pin + 0.4, height)
+
+# ============================================================================
+# Sink standby pull-down
+# ============================================================================
+# Mskoff stands right of the sink over the vsk run to Csk, with its inverter
+# above it. The inverter's pMOS shares Msp's well. vss comes up between the
+# sink and that well on M1 from the strip under the block.
+
+x_skoff = x_msk_right + 2.05
+skoff = Mos("XMskoff", x_skoff, y_sink + pull.wf + 2.0, gate=False)
+skoff.gate_strap("top", track=None)
+active_low = Mos("XMactn", x_skoff, skoff.gate_metal[3] + 3.0, gate=False)
+active_high = Mos("XMactp", x_skoff + 1.6, active_low.top - 1.0, gate=False)
+for device in (active_low, active_high):
+    device.gate_strap("top", track=None)
+box("Metal1", active_low.gate_metal[0], active_low.gate_metal[1], active_high.gate_metal[2], active_low.gate_metal[3])
+box("NWell", active_high.x - 0.38, y_sink + pull.wf, active_high.right + 0.7, active_high.top + 0.31)
+
+# vss line and the two sources
+x_vss_line = x_msk_right + 0.55
+box("Metal1", x_vss_line - 0.2, sink_tap[1], x_vss_line + 0.2, active_low.top)
+for device in (skoff, active_low):
+    y = device.y + device.wf / 2
+    box("Metal1", x_vss_line - 0.2, y - 0.15, device.cols[0] + 0.08, y + 0.15)
+
+# vsk: drain down onto the M3 run to Csk
+y_skoff = skoff.y + 0.45
+stack(skoff.cols[1] - 0.08, y_skoff - 0.13, skoff.cols[1] + 0.08, y_skoff + 0.13, "Metal1", "Metal3")
+box("Metal3", skoff.cols[1] - 0.2, vsk_pull[3] - 0.2, skoff.cols[1] + 0.2, y_skoff + 0.2)
+
+# vdd: pMOS source down to Msp's left well tap
+x_vdd_source = active_high.cols[1]
+box("Metal1", x_vdd_source - 0.08, well_taps[0][3] - 0.4, x_vdd_source + 0.08, active_high.top - 0.1)
+box("Metal1", well_taps[0][0], well_taps[0][3] - 0.4, x_vdd_source + 0.08, well_taps[0][3])
+
+# active_n: drains on M2 and down to Mskoff's gate bar
+y_drains = active_low.y + active_low.wf / 2
+for x in (active_low.cols[1], active_high.cols[0]):
+    stack(x - 0.08, y_drains - 0.13, x + 0.08, y_drains + 0.13, "Metal1", "Metal2")
+box("Metal2", active_low.cols[1] - 0.2, y_drains - 0.2, active_high.cols[0] + 0.2, y_drains + 0.2)
+x_active_n = active_high.cols[0] - 0.45
+box("Metal2", x_active_n - 0.2, skoff.gate_metal[1], x_active_n + 0.2, y_drains + 0.2)
+box("Metal1", skoff.gate_metal[0], skoff.gate_metal[1], x_active_n + 0.2, skoff.gate_metal[3])
+stack(x_active_n - 0.2, skoff.gate_metal[1], x_active_n + 0.2, skoff.gate_metal[3], "Metal1", "Metal2")
+
+# active from the bottom edge on M5, over the vsk run
+x_active = active_low.right + 0.15
+stack(x_active - 0.4, active_low.gate_metal[1], x_active + 0.4, active_low.gate_metal[3], "Metal1", "Metal5")
+active_pin = box("Metal5", x_active - 0.4, 0.0, x_active + 0.4, active_low.gate_metal[3])
+
+# ============================================================================
 # Ring and ports
 # ============================================================================
 
@@ -660,6 +782,8 @@ pins = {
     "vg":     ("Metal4",  (vg_pin[0], height - 2.0, vg_pin[2], height)),
     "vcas":   ("TopMetal1", (vcas_pin[0], height - 2.0, vcas_pin[2], height)),
     "vbp":    ("Metal4",  (vbp_pin[0], 0.0, vbp_pin[2], 2.0)),
+    "active": ("Metal5",  (active_pin[0], 0.0, active_pin[2], 2.0)),
+    "wake":   ("Metal4",  (wake_pin[0], height - 2.0, wake_pin[2], height)),
     "vdd":    ("Metal3",  (0.0, y_vdd[0], 2.0, y_vdd[1])),
     "vss":    ("Metal1",  box("Metal1", width / 2 - 1.0, 0.08, width / 2 + 1.0, RING - 0.08)),
 }
