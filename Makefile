@@ -6,13 +6,13 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout merged typical crossings mismatch-share replica-reference test signoff pytest plots clean
+.PHONY: all logic layout lef merged wire-caps typical crossings mismatch-share replica-reference test signoff pytest plots clean
 
 # ============================================================================
 # Build
 # ============================================================================
 
-all: logic layout merged
+all: logic layout lef merged
 
 logic: $(BUILD)/logic/trim_sar_cosim.vvp
 
@@ -28,14 +28,24 @@ $(BUILD)/logic/trim_sar_cosim.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv benches
 # over that file (seen with make -j4).
 
 DRAWN := lna_core bias_dac gm_replica gm_comparator
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.NOTPARALLEL: layout merged
+.NOTPARALLEL: layout lef merged
 
-layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
+layout: $(foreach cell,$(DRAWN) lna_macro,$(BUILD)/layout/$(cell).gds)
 
 $(BUILD)/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(BUILD)/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$*.py -rd out=$(BUILD)/layout
+	$(KLAYOUT) -r layout/$*.py -rd out=$(BUILD)/layout
+
+# The macro reads the blocks' GDS and writes its LEF abstract beside its own.
+
+lef: $(BUILD)/lef/lna_macro.lef
+
+$(BUILD)/layout/lna_macro.gds $(BUILD)/lef/lna_macro.lef &: layout/lna_macro.py layout/draw.py \
+        $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
+	@mkdir -p $(BUILD)/layout $(BUILD)/lef
+	$(KLAYOUT) -r layout/lna_macro.py -rd out=$(BUILD)/layout -rd lef=$(BUILD)/lef
 
 # ============================================================================
 # Merged netlists
@@ -45,13 +55,27 @@ $(BUILD)/layout/%.gds: layout/%.py layout/draw.py
 # kit's mismatch model then draws once, as it does for a multi-finger device.
 # signoff matches these netlists against the schematics before it runs them.
 
-merged: $(foreach cell,$(DRAWN),$(BUILD)/merged/$(cell).spice)
+merged: $(foreach cell,$(DRAWN) lna_macro,$(BUILD)/merged/$(cell).spice)
 
-# signoff extract writes build/extracted/CELL.spice whatever BUILD is.
+# signoff extract writes build/extracted/CELL.spice whatever BUILD is. The
+# macro's extraction is flat, with every block's devices under the macro.
 
 $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds layout/merge_fingers.py cells/%.spice
 	signoff extract signoff/lna_core.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
+$(BUILD)/merged/lna_macro.spice: $(BUILD)/layout/lna_macro.gds layout/merge_fingers.py \
+        $(foreach cell,$(DRAWN) lna_macro,cells/$(cell).spice)
+	signoff extract signoff/lna_macro.toml lna_macro
+	python3 layout/merge_fingers.py build/extracted/lna_macro.spice $@
+
+# ============================================================================
+# Capacitance of the wires between the blocks
+# ============================================================================
+
+wire-caps: merged
+	python3 layout/wire_caps.py build/extracted cells/lna_macro.spice > $(BUILD)/wire_caps.rst
+	@cat $(BUILD)/wire_caps.rst
 
 # ============================================================================
 # Whole circuit at the typical corner

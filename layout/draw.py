@@ -124,6 +124,82 @@ def center(b):
     return ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
 
 
+# ============================================================================
+# Placed cells
+# ============================================================================
+
+class Block:
+    """A drawn cell read from its GDS and placed with its lower left corner at (x, y).
+
+    With mirror, the cell is mirrored about a vertical axis. box is the placed
+    outline and pins maps each port to its (metal, box) on the outline.
+    """
+
+    def __init__(self, path, x, y, mirror=False):
+        source = pya.Layout()
+        source.read(path)
+        original = source.top_cell()
+        # copy_tree renames the PCell variants, which the block files share by name
+        cell = layout.create_cell(original.name)
+        cell.copy_tree(original)
+        outline = cell.dbbox()
+        if mirror:
+            self.trans = pya.DTrans(2, True, x + outline.right, y - outline.bottom)
+        else:
+            self.trans = pya.DTrans(0, False, x - outline.left, y - outline.bottom)
+        self.name = original.name
+        self.instance = top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
+        placed = outline.transformed(self.trans)
+        self.box = (placed.left, placed.bottom, placed.right, placed.top)
+        self.pins = {}
+        for metal in METALS:
+            texts = layout.find_layer(LAYERS[metal], 25)
+            shapes = layout.find_layer(LAYERS[metal], 2)
+            if texts is None:
+                continue
+            for text in cell.shapes(texts).each():
+                if not text.is_text():
+                    continue
+                spot = pya.DPoint(text.dtext.x, text.dtext.y)
+                found = [shape.dbbox() for shape in cell.shapes(shapes).each()
+                         if (shape.is_box() or shape.is_polygon()) and shape.dbbox().contains(spot)]
+                if len(found) != 1:
+                    raise RuntimeError(f"{self.name}: port {text.dtext.string} has {len(found)} pin shapes")
+                pin = found[0].transformed(self.trans)
+                self.pins[text.dtext.string] = (metal, (pin.left, pin.bottom, pin.right, pin.top))
+
+    @property
+    def width(self):
+        return self.box[2] - self.box[0]
+
+    @property
+    def height(self):
+        return self.box[3] - self.box[1]
+
+    def move(self, dx, dy):
+        shift = pya.DTrans(dx, dy)
+        self.instance.transform(shift)
+        self.trans = shift * self.trans
+        self.box = (self.box[0] + dx, self.box[1] + dy, self.box[2] + dx, self.box[3] + dy)
+        self.pins = {net: (metal, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy))
+                     for net, (metal, b) in self.pins.items()}
+
+    def pin(self, net):
+        if net not in self.pins:
+            raise RuntimeError(f"{self.name} has no port {net}")
+        return self.pins[net]
+
+    def side(self, net):
+        """The outline side that a port's pin shape touches."""
+        _, b = self.pin(net)
+        edges = {"left": abs(b[0] - self.box[0]), "right": abs(b[2] - self.box[2]),
+                 "bottom": abs(b[1] - self.box[1]), "top": abs(b[3] - self.box[3])}
+        side, distance = min(edges.items(), key=lambda item: item[1])
+        if distance > 0.1:
+            raise RuntimeError(f"{self.name}: port {net} is not on the outline")
+        return side
+
+
 def via(x, y, bottom, upper):
     """Via stack between two thin metals, with a pad on every metal."""
     low, high = METALS.index(bottom), METALS.index(upper)
@@ -197,6 +273,66 @@ def label(name, metal, x0, y0, x1, y1):
     top.shapes(layout.layer(LAYERS[metal], 2)).insert(pin)
     text = pya.DText(name, pya.DTrans(pin.center().x, pin.center().y))
     top.shapes(layout.layer(LAYERS[metal], 25)).insert(text)
+
+
+def write_lef(path, uses):
+    """LEF abstract of the top cell from its labelled ports.
+
+    uses maps each port to its (DIRECTION, USE). Every metal that the cell
+    holds is under OBS over the whole outline, except the pin shapes.
+    """
+    outline = top.dbbox()
+    if abs(outline.left) > 1e-6 or abs(outline.bottom) > 1e-6:
+        raise RuntimeError(f"LEF: {top.name} does not start at the origin")
+    pins = {}
+    for metal in METALS:
+        texts, shapes = layout.find_layer(LAYERS[metal], 25), layout.find_layer(LAYERS[metal], 2)
+        if texts is None:
+            continue
+        for text in top.shapes(texts).each():
+            spot = pya.DPoint(text.dtext.x, text.dtext.y)
+            for shape in top.shapes(shapes).each():
+                if shape.is_box() and shape.dbbox().contains(spot):
+                    pins.setdefault(text.dtext.string, []).append((metal, shape.dbbox()))
+    missing = sorted(set(uses) ^ set(pins))
+    if missing:
+        raise RuntimeError(f"LEF: ports and labels differ on {', '.join(missing)}")
+
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {top.name}",
+             "  CLASS BLOCK ;",
+             f"  FOREIGN {top.name} 0 0 ;",
+             "  ORIGIN 0 0 ;",
+             f"  SIZE {outline.width():.3f} BY {outline.height():.3f} ;",
+             "  SYMMETRY X Y ;"]
+    for name in sorted(pins):
+        direction, use = uses[name]
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for metal, b in pins[name]:
+            lines += [f"      LAYER {metal} ;",
+                      f"        RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;"]
+        lines += ["    END", f"  END {name}"]
+
+    lines.append("  OBS")
+    dbu = layout.dbu
+    for metal in METALS:
+        drawn = layout.find_layer(LAYERS[metal], 0)
+        if drawn is None or pya.Region(top.begin_shapes_rec(drawn)).is_empty():
+            continue
+        free = pya.Region(outline.to_itype(dbu))
+        for name in pins:
+            for pin_metal, b in pins[name]:
+                if pin_metal == metal:
+                    free -= pya.Region(b.to_itype(dbu))
+        lines.append(f"    LAYER {metal} ;")
+        for piece in free.decompose_trapezoids_to_region(pya.Polygon.TD_htrapezoids).each():
+            b = piece.bbox().to_dtype(dbu)
+            lines.append(f"      RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;")
+    lines += ["  END", f"END {top.name}", "", "END LIBRARY"]
+
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def ptap(x0, y0, x1, y1):
