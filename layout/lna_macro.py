@@ -124,8 +124,6 @@ comparator.move(0.0, snap(lift))
 
 width_macro = snap(max(bias.box[2], comparator.box[2], replica.box[2]) + MARGIN_RIGHT)
 height_macro = snap(max(core.box[3], bias.box[3], comparator.box[3]))
-if comparator.box[3] > height_macro:
-    raise RuntimeError("the comparator does not fit under the macro's top")
 
 # ============================================================================
 # Wires

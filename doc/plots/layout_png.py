@@ -12,7 +12,7 @@ import pya
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
                       "sg13g2.lyp")
-CELLS = ("lna_core", "bias_dac", "gm_replica", "gm_comparator")
+CELLS = ("lna_core", "bias_dac", "gm_replica", "gm_comparator", "lna_macro")
 WIDTH = 900
 
 
