@@ -101,9 +101,20 @@ RISERS = [
     ("search", SIGNAL), ("strobe", SIGNAL), ("cmp", SIGNAL),
     ("vss", VSS_TRIM),
 ]
-# a stack to TopMetal2 has 2 um pads on Metal5 and above
-STACKED = {"vg", "vcas", "vdd", "vss"}
 EDGE_PINS = ["iref", "code0", "code1", "code2", "code3", "active", "wake", "search", "strobe", "cmp"]
+CHANNEL = {net for net, _ in RISERS}
+
+channel_ports = [net for net in core.pins if net in CHANNEL and net not in ("vdd", "vss")]
+top_ports = sorted((net for net in channel_ports if core.side(net) == "top"),
+                   key=lambda net: core.pins[net][1][0])
+bottom_ports = sorted((net for net in channel_ports if core.side(net) == "bottom"),
+                      key=lambda net: -core.pins[net][1][0])
+for net in channel_ports:
+    if core.side(net) not in ("top", "bottom"):
+        raise RuntimeError(f"lna_core: port {net} is on the {core.side(net)} side")
+
+# a stack to TopMetal2 has 2 um pads on Metal5 and above
+STACKED = {"vdd", "vss", *top_ports}
 
 riser = {}
 x = bias.box[2] + CHANNEL_EDGE
@@ -140,8 +151,8 @@ def wire(net, metal, x0, y0, x1, y1):
 
 def joint(net, x0, y0, x1, y1, bottom, upper):
     """A via stack, kept with its net as the pads that draw.stack grows."""
-    stack(x0, y0, x1, y1, bottom, upper)
-    low, high = draw.METALS.index(bottom), draw.METALS.index(upper)
+    low, high = sorted((draw.METALS.index(bottom), draw.METALS.index(upper)))
+    stack(x0, y0, x1, y1, draw.METALS[low], draw.METALS[high])
     for index in range(low, high + 1):
         need = draw.MIN_WIDTH[draw.METALS[index]]
         if index < high:
@@ -206,15 +217,6 @@ stubs(comparator, "left")
 # cross the RF pins at right angles, and the bottom on Metal4 lanes under
 # the vss stacks. The leftmost bottom port takes the lowest lane, so no
 # port's drop meets another's lane.
-
-channel_ports = [net for net in core.pins if net in riser and net not in ("vdd", "vss")]
-top_ports = sorted((net for net in channel_ports if core.side(net) == "top"),
-                   key=lambda net: core.pins[net][1][0])
-bottom_ports = sorted((net for net in channel_ports if core.side(net) == "bottom"),
-                      key=lambda net: -core.pins[net][1][0])
-for net in channel_ports:
-    if core.side(net) not in ("top", "bottom"):
-        raise RuntimeError(f"lna_core: port {net} is on the {core.side(net)} side")
 
 lane_top = {}
 for index, net in enumerate(top_ports):
