@@ -184,6 +184,29 @@ class Block:
         self.pins = {net: (metal, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy))
                      for net, (metal, b) in self.pins.items()}
 
+    def free(self, y0, y1, metals, clearance):
+        """x spans of a band across the block that hold no shape on the layers
+        named, each shape kept clearance um away. Shapes already drawn in the
+        top cell count too."""
+        band = pya.DBox(self.box[0], y0, self.box[2], y1)
+        near = band.enlarged(clearance, clearance)
+        taken = pya.Region()
+        for name in metals:
+            index = layout.find_layer(LAYERS[name], 0)
+            if index is not None:
+                shapes = pya.Region(top.begin_shapes_rec_overlapping(index, near))
+                taken += shapes.sized(int(round(clearance / layout.dbu)))
+        spans, x = [], band.left
+        for piece in sorted((taken & pya.Region(band.to_itype(layout.dbu))).each(),
+                            key=lambda polygon: polygon.bbox().left):
+            b = piece.bbox().to_dtype(layout.dbu)
+            if b.left > x:
+                spans.append((x, b.left))
+            x = max(x, b.right)
+        if x < band.right:
+            spans.append((x, band.right))
+        return spans
+
     def pin(self, net):
         if net not in self.pins:
             raise RuntimeError(f"{self.name} has no port {net}")

@@ -260,6 +260,17 @@ wire("vdd", "TopMetal2", 0.0, vdd_rail[0], width_macro, vdd_rail[1])
 wire("vdd", "Metal3", 0.5, core_vdd[1], core_vdd[2], core_vdd[3])
 joint("vdd", 0.5, core_vdd[1], MARGIN_LEFT - 0.5, core_vdd[3], "Metal3", "TopMetal2")
 
+# Taps from the rail down onto the core's strap wherever no core wire
+# crosses it. Fed from its left end alone, the 5 um Metal3 strap would carry
+# the core's 13 mA at code 15, past its 10 mA.
+CROSSING = ["Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
+for low, high in core.free(core_vdd[1], core_vdd[3], CROSSING, 2.0):
+    x = low + 1.0
+    while x + 3.0 <= high - 1.0:
+        x1 = min(x + 8.0, high - 1.0)
+        joint("vdd", x, core_vdd[1], x1, core_vdd[3], "Metal3", "TopMetal2")
+        x = x1 + 4.0
+
 x, wide = riser["vdd"]
 joint("vdd", x - wide / 2, vdd_rail[0], x + wide / 2, vdd_rail[1], "Metal5", "TopMetal2")
 reach["vdd"] += list(vdd_rail)
