@@ -9,8 +9,6 @@ import sys
 # Put this folder on sys.path for draw.py, because klayout -r does not.
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pya
-
 import draw
 from draw import Block, box, label, snap, stack
 
@@ -46,11 +44,11 @@ def width(metal, current, least=0.0):
     return snap(max(draw.MIN_WIDTH[metal], need, least))
 
 
-SIGNAL   = 0.6                                          # room for a Via4 on every wire
+SIGNAL   = width("Metal5", CURRENT["signal"], 0.6)      # 0.1 um needed; room for a Via4
 IA_IB    = width("Metal5", CURRENT["ia"], 2.0)          # 1.35 um needed
 VDD_TRIM = width("Metal5", CURRENT["vdd_trim"], 3.0)    # 2.7 um needed
 VSS_TRIM = width("Metal5", CURRENT["vss_trim"], 1.0)    # 0.5 um needed
-RAIL     = 4.8                                          # 2.2 um needed; under 5 um for TM2.bR
+RAIL     = width("TopMetal2", CURRENT["supply"], 4.8)   # 2.2 um needed; under 5 um for TM2.bR
 LANE     = 2.0                                          # TopMetal2 at its least width
 LS       = width("Metal3", CURRENT["ls"])               # 6.3 um
 LSH      = width("Metal4", CURRENT["lsh"])              # 5.4 um
@@ -218,11 +216,9 @@ stubs(comparator, "left")
 # the vss stacks. The leftmost bottom port takes the lowest lane, so no
 # port's drop meets another's lane.
 
-lane_top = {}
 for index, net in enumerate(top_ports):
     metal, b = core.pin(net)
     y0 = snap(core.box[3] + 0.6 + index * (LANE + 2.0))
-    lane_top[net] = (y0, y0 + LANE)
     x0, x1 = (b[0] + b[2]) / 2 - 1.0, (b[0] + b[2]) / 2 + 1.0
     wire(net, metal, b[0], b[3] - 0.5, b[2], y0 + LANE)
     joint(net, x0, y0, x1, y0 + LANE, metal, "TopMetal2")
