@@ -108,9 +108,12 @@ crossings: all
 # Share of the settled spread, outside CI
 # ============================================================================
 # The settle bench over 20 samples at tt and ff_cold with mismatch in every
-# block, in gm_replica alone, and in every block but gm_replica. A view
-# switches the kit's mismatch off by mm_ok=0 on each device line of the
-# blocks that it leaves out, and signoff/crossings.toml reads its netlists.
+# block, in gm_replica alone, and in every block but gm_replica. The macro's
+# flat extraction cannot tell the blocks apart, so a view is the macro's
+# schematic around the blocks' own extractions, with the kit's mismatch
+# switched off by mm_ok=0 on each device line of the blocks that it leaves
+# out. signoff/crossings.toml reads it as lna_macro's netlist, without the
+# wires between the blocks.
 
 SHARE_VIEWS           := all replica not_replica
 SHARE_OFF_all         :=
@@ -122,7 +125,9 @@ mismatch-share: all
 	    $(foreach cell,$(DRAWN), \
 	        $(if $(filter $(cell),$(SHARE_OFF_$(view))), \
 	            sed -E '/^X/ s/$$/ mm_ok=0/', cat) \
-	        $(BUILD)/merged/$(cell).spice > $(BUILD)/mismatch_share/$(view)/$(cell).spice;))
+	        $(BUILD)/merged/$(cell).spice > $(BUILD)/mismatch_share/$(view)/$(cell).spice;) \
+	    cat cells/lna_macro.spice $(foreach cell,$(DRAWN),$(BUILD)/mismatch_share/$(view)/$(cell).spice) \
+	        > $(BUILD)/mismatch_share/$(view)/lna_macro.spice;)
 	@for view in $(SHARE_VIEWS); do for corner in tt ff_cold; do echo $$view $$corner; done; done | \
 	    xargs -P 6 -L 1 sh -c 'signoff sim signoff/crossings.toml settle -D netlists=$(BUILD)/mismatch_share/$$0 \
 	        --corner $$1 --samples 20 -j 1 --out $(BUILD)/mismatch_share/$$0_$$1 \

@@ -43,7 +43,7 @@ def deck_head(title, header, netlist):
     # iref_scale comes before the header, so that a corner's own value wins.
     # lna_macro comes from the netlist when the macro is drawn, and from its
     # schematic around the blocks when only they are.
-    macro = [] if macro_is_flat(Path(netlist).read_text(errors="replace")) else [f".include {ROOT}/cells/lna_macro.spice"]
+    macro = [] if defines(Path(netlist).read_text(errors="replace"), "lna_macro") else [f".include {ROOT}/cells/lna_macro.spice"]
     return [
         f"* {title}",
         ".param iref_scale=1",
@@ -283,13 +283,34 @@ STANDBY_READS_NS     = (2000, 3000)
 STANDBY_WINDOW_NS    = 100
 STANDBY_STOP_NS      = 5000
 
-WAKE_REFERENCE_NS    = (1750, 1850)      # tone on, reference from 1800 ns
+# The wake bench's tone comes in 3 ns bursts every 20 ns, each read over its
+# last 1 ns (4 periods), so that the transient resolves 4 GHz for a sixth of
+# the time. Bursts after standby begin 150 ns after en rises, since active
+# follows en two to three clocks later. The reference is the mean of the bursts before standby; both are
+# read alike, so the bursts' own start-up cancels.
+
+WAKE_REFERENCE_NS    = (1700, 1850)
 WAKE_EN_FALL_NS      = 1900
 WAKE_EN_RISE_NS      = 4000
-WAKE_RECORD_NS       = 800               # after active rises
+WAKE_RECORD_NS       = 700               # after active rises
 WAKE_STOP_NS         = 5100
 WAKE_TOLERANCE_DB    = 0.5
-WAKE_WINDOW_NS       = 1
+BURST_PERIOD_NS      = 20
+BURST_NS             = 3
+BURST_READ_NS        = (2, 3)
+
+
+def burst_starts(first_ns, last_ns):
+    return [start * 1e-9 for start in range(first_ns, last_ns - BURST_NS + 1, BURST_PERIOD_NS)]
+
+
+def gate_pwl(starts):
+    """PWL of a 0/1 gate that is high for BURST_NS from each start, with 0.1 ns edges."""
+    points = ["0 0"]
+    for start in starts:
+        begin = start * 1e9
+        points += [f"{begin:.4f}n 0", f"{begin + 0.1:.4f}n 1", f"{begin + BURST_NS:.4f}n 1", f"{begin + BURST_NS + 0.1:.4f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 def standby_readings(time, current, active, vdd):
@@ -340,9 +361,10 @@ def standby(env):
 def wake(env):
     folder, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
     lines = deck_head("wake bench: search, standby, then the 4 GHz gain from active rising", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    on, off = WAKE_REFERENCE_NS
+    before_starts = burst_starts(*WAKE_REFERENCE_NS)
+    after_starts = burst_starts(WAKE_EN_RISE_NS + 150, WAKE_STOP_NS)
     lines += [
-        f"Vgate  tone_gate 0 pwl(0 0 {on}n 0 {on + 1}n 1 {off}n 1 {off + 1}n 0 {WAKE_EN_RISE_NS}n 0 {WAKE_EN_RISE_NS + 1}n 1)",
+        f"Vgate  tone_gate 0 {gate_pwl(before_starts + after_starts)}",
         f"Bsig   signal 0 v = v(tone_gate) * {TONE_VOLTS} * sin(2 * pi * {TONE_HZ:g} * time)",
         "Rsig   signal rf_in 50",
         "Rload  rf_out 0 50",
@@ -354,13 +376,16 @@ def wake(env):
     build_logic(folder)
     run_ngspice(folder, "wake", lines, minutes=15)
     time, table = rfmeas.read_table(Path(folder, "wake.txt"), columns)
-    reference = rfmeas.tone_amplitude(time, table["v(rf_out)"], TONE_HZ, (on + 50) * 1e-9, off * 1e-9)
+    wave = table["v(rf_out)"]
+    reference = float(np.mean(rfmeas.burst_amplitudes(time, wave, TONE_HZ, before_starts, BURST_READ_NS)))
     rise = rfmeas.crossing_time(time, table["v(active)"], 0.5 * vdd, rising=True, after=WAKE_EN_RISE_NS * 1e-9)
     stop = rise + WAKE_RECORD_NS * 1e-9
     if time[-1] < stop:
-        raise MeasureError(f"active rose at {rise * 1e9:.4g} ns, too late for an {WAKE_RECORD_NS} ns record")
-    wake_ns, errors = rfmeas.settling_time(time, table["v(rf_out)"], TONE_HZ, rise, stop, reference,
-                                           WAKE_TOLERANCE_DB, WAKE_WINDOW_NS * 1e-9)
+        raise MeasureError(f"active rose at {rise * 1e9:.4g} ns, too late for a {WAKE_RECORD_NS} ns record")
+    starts = [start for start in after_starts if start + BURST_READ_NS[0] * 1e-9 >= rise]
+    amplitudes = rfmeas.burst_amplitudes(time, wave, TONE_HZ, starts, BURST_READ_NS)
+    reads = np.array(starts) + BURST_READ_NS[1] * 1e-9
+    wake_ns, errors = rfmeas.settling_time(reads, amplitudes, rise, reference, WAKE_TOLERANCE_DB)
     pulse = rfmeas.crossing_time(time, table["v(wake)"], 0.5 * vdd, rising=False, after=rise) - \
         rfmeas.crossing_time(time, table["v(wake)"], 0.5 * vdd, rising=True, after=rise - 50e-9)
     before = code_at(time, table, WAKE_EN_FALL_NS * 1e-9, vdd)
@@ -529,10 +554,12 @@ def defines(netlist, subckt):
 
 
 def macro_is_flat(netlist):
+    """True for the macro's own extraction, False for blocks under lna_macro's schematic."""
+    if defines(netlist, "lna_macro"):
+        models = {words[-1].lower() for words in rfmeas.subckt_instances(netlist, "lna_macro")}
+        return "lna_core" not in models
     if defines(netlist, "lna_core"):
         return False
-    if defines(netlist, "lna_macro"):
-        return True
     raise MeasureError("the netlist holds neither lna_macro nor lna_core")
 
 

@@ -220,22 +220,27 @@ def crossing_time(time, values, level, rising=True, after=None):
                            [time[index], time[index + 1]] if rising else [time[index + 1], time[index]]))
 
 
-def settling_time(time, values, frequency, start, stop, reference, tolerance_db, window):
-    """Time from start until the tone's amplitude stays within tolerance_db of reference.
+def burst_amplitudes(time, values, frequency, starts, read_ns):
+    """Tone amplitude in one window of each burst, read_ns = (from, to) after its start."""
+    return np.array([tone_amplitude(time, values, frequency, start + read_ns[0] * 1e-9, start + read_ns[1] * 1e-9)
+                     for start in starts])
 
-    The amplitude is taken over back-to-back windows from start to stop. The
-    time is the end of the last window outside the tolerance, or zero when
-    none is. A record whose last window is still outside has not settled.
+
+def settling_time(times, amplitudes, start, reference, tolerance_db):
+    """Time from start until the readings stay within tolerance_db of reference.
+
+    times are the readings' own times, in order. The answer is the time of
+    the last reading outside the tolerance, or zero when none is. A record
+    whose last reading is still outside has not settled.
     """
-    if reference <= 0 or window <= 0 or stop - start < 2 * window:
-        raise MeasureError("settling needs a positive reference and at least two windows")
-    count = int(math.floor((stop - start) / window + 1e-9))
-    ends = start + window * np.arange(1, count + 1)
-    errors = np.array([db20(tone_amplitude(time, values, frequency, end - window, end) / reference) for end in ends])
-    outside = np.flatnonzero(np.abs(errors) > tolerance_db)
-    if outside.size and outside[-1] == count - 1:
+    times, amplitudes = np.asarray(times, dtype=float), np.asarray(amplitudes, dtype=float)
+    if reference <= 0 or times.size < 2 or np.any(np.diff(times) <= 0) or times[0] < start:
+        raise MeasureError("settling needs a positive reference and at least two readings in order after the start")
+    errors = db20(amplitudes / reference)
+    outside = np.flatnonzero(~(np.abs(errors) <= tolerance_db))
+    if outside.size and outside[-1] == times.size - 1:
         raise MeasureError(f"the tone is still {errors[-1]:+.3g} dB off its settled value at the end of the record")
-    return float(ends[outside[-1]] - start) if outside.size else 0.0, errors
+    return float(times[outside[-1]] - start) if outside.size else 0.0, errors
 
 
 # ============================================================================

@@ -684,35 +684,44 @@ def envelope_tone(envelope, stop=100e-9, frequency=4e9):
     return time, envelope(time) * np.sin(2 * np.pi * frequency * time)
 
 
-def test_settling_time_known_answer():
-    # amplitude 0.5 until 30 ns, then 1.0: settled at the end of the 30 ns window
+def test_burst_amplitudes_read_each_window():
     time, wave = envelope_tone(lambda t: np.where(t < 30e-9, 0.5, 1.0))
-    settled, errors = rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 1.0, 0.5, 1e-9)
-    assert settled == pytest.approx(30e-9, abs=1e-12)
+    amplitudes = rfmeas.burst_amplitudes(time, wave, 4e9, [0.0, 20e-9, 40e-9], (2, 3))
+    assert amplitudes == pytest.approx([0.5, 0.5, 1.0], abs=1e-3)
+    with pytest.raises(MeasureError):
+        rfmeas.burst_amplitudes(time, wave, 4e9, [99e-9], (2, 3))
+
+
+def test_settling_time_known_answer():
+    times = np.arange(1, 11) * 20e-9
+    amplitudes = np.array([0.5, 0.6, 0.9, 0.95, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0])
+    settled, errors = rfmeas.settling_time(times, amplitudes, 10e-9, 1.0, 0.5)
+    assert settled == pytest.approx(50e-9)
     assert errors[0] == pytest.approx(-6.02, abs=0.01)
-    assert errors[-1] == pytest.approx(0.0, abs=1e-3)
+    assert errors[3] == pytest.approx(-0.446, abs=0.001)
 
 
 def test_settling_time_takes_the_last_excursion_of_either_sign():
-    low_late = lambda t: np.where((t > 60e-9) & (t < 62e-9), 0.9, 1.0)
-    high_late = lambda t: np.where((t > 60e-9) & (t < 62e-9), 1.1, 1.0)
-    for envelope in (low_late, high_late):
-        time, wave = envelope_tone(lambda t: np.where(t < 10e-9, 0.5, envelope(t)))
-        settled, _ = rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 1.0, 0.5, 1e-9)
-        assert settled == pytest.approx(62e-9, abs=1e-12)
-    time, wave = envelope_tone(lambda t: np.ones_like(t))
-    assert rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 1.0, 0.5, 1e-9)[0] == 0.0
+    times = np.arange(1, 11) * 20e-9
+    for late in (0.9, 1.1):
+        amplitudes = np.array([0.5, 1.0, 1.0, 1.0, 1.0, 1.0, late, 1.0, 1.0, 1.0])
+        settled, _ = rfmeas.settling_time(times, amplitudes, 0.0, 1.0, 0.5)
+        assert settled == pytest.approx(140e-9)
+    assert rfmeas.settling_time(times, np.ones(10), 0.0, 1.0, 0.5)[0] == 0.0
 
 
-def test_settling_time_refuses_a_record_that_never_settles_or_a_bad_reference():
-    time, wave = envelope_tone(lambda t: np.where(t < 99e-9, 1.0, 0.5))
+def test_settling_time_refuses_a_record_that_never_settles_or_bad_input():
+    times = np.arange(1, 11) * 20e-9
     with pytest.raises(MeasureError):
-        rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 1.0, 0.5, 1e-9)
-    time, wave = envelope_tone(lambda t: np.ones_like(t))
+        rfmeas.settling_time(times, np.r_[np.ones(9), 0.5], 0.0, 1.0, 0.5)
     with pytest.raises(MeasureError):
-        rfmeas.settling_time(time, wave, 4e9, 0.0, 100e-9, 0.0, 0.5, 1e-9)
+        rfmeas.settling_time(times, np.r_[np.ones(9), np.nan], 0.0, 1.0, 0.5)
     with pytest.raises(MeasureError):
-        rfmeas.settling_time(time, wave, 4e9, 0.0, 200e-9, 1.0, 0.5, 1e-9)
+        rfmeas.settling_time(times, np.ones(10), 0.0, 0.0, 0.5)
+    with pytest.raises(MeasureError):
+        rfmeas.settling_time(times[::-1], np.ones(10), 0.0, 1.0, 0.5)
+    with pytest.raises(MeasureError):
+        rfmeas.settling_time(times, np.ones(10), 30e-9, 1.0, 0.5)
 
 
 def test_standby_readings_known_answer():
@@ -728,3 +737,13 @@ def test_standby_readings_known_answer():
         rfbench.standby_readings(time[:3500], current[:3500], active[:3500], 1.2)
     with pytest.raises(MeasureError):
         rfbench.standby_readings(time, current, np.full_like(time, 1.2), 1.2)
+
+
+def test_macro_read_as_flat_only_when_it_holds_no_blocks():
+    blocks = "\n".join(REPLICA_BLOCK)
+    flat = "\n".join(REPLICA_FLAT)
+    hierarchy = "\n".join([".subckt lna_macro a b", "Xcore a b lna_core", ".ends lna_macro", blocks])
+    assert rfbench.macro_is_flat(flat) is True
+    assert rfbench.macro_is_flat(flat + "\n" + blocks) is True
+    assert rfbench.macro_is_flat(blocks) is False
+    assert rfbench.macro_is_flat(hierarchy) is False
