@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout lef merged wire-caps typical crossings mismatch-share replica-reference test signoff pytest plots clean
+.PHONY: all logic layout lef merged wire-caps typical crossings standby-mismatch mismatch-share replica-reference test signoff pytest plots clean
 
 # ============================================================================
 # Build
@@ -101,8 +101,15 @@ CROSSINGS := $(filter-out $(SIGNOFF_CORNERS),$(shell awk '/^\[\[corner\]\]/ {cor
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@printf '%s\n' $(CROSSINGS) | xargs -P 8 -I NAME sh -c \
-	    'signoff sim signoff/crossings.toml lna --corner NAME -j 1 --out $(BUILD)/crossings/NAME \
-	        > $(BUILD)/crossings/NAME.log 2>&1; grep "^lna NAME" $(BUILD)/crossings/NAME.log'
+	    'signoff sim signoff/crossings.toml lna standby wake --corner NAME -j 1 --out $(BUILD)/crossings/NAME \
+	        > $(BUILD)/crossings/NAME.log 2>&1; grep -E "^(lna|standby|wake) NAME" $(BUILD)/crossings/NAME.log'
+
+# ============================================================================
+# Standby rows over mismatch, outside CI
+# ============================================================================
+
+standby-mismatch: all
+	signoff sim benches/standby_mismatch.toml standby wake --samples 20 -j 8 --out $(BUILD)/standby_mismatch
 
 # ============================================================================
 # Share of the settled spread, outside CI

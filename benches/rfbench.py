@@ -283,25 +283,30 @@ STANDBY_READS_NS     = (2000, 3000)
 STANDBY_WINDOW_NS    = 100
 STANDBY_STOP_NS      = 5000
 
-# The wake bench's tone comes in 3 ns bursts every 20 ns, each read over its
-# last 1 ns (4 periods), so that the transient resolves 4 GHz for a sixth of
-# the time. Bursts after standby begin 150 ns after en rises, since active
-# follows en two to three clocks later. The reference is the mean of the bursts before standby; both are
-# read alike, so the bursts' own start-up cancels.
+# The wake bench's tone comes in 2.5 ns bursts every 20 ns, each read over
+# its last 1 ns (4 periods), so that the transient resolves 4 GHz for an
+# eighth of the time. Bursts after standby begin 150 ns after en rises,
+# since active follows en two to three clocks later. The reference is the
+# mean of the bursts before standby, read alike, so that the bursts' own
+# start-up cancels. The bench runs at reltol 1e-3, which reads the burst gain
+# within 0.01 dB of 1e-4 at less than half the time.
 
-WAKE_REFERENCE_NS    = (1700, 1850)
+WAKE_REFERENCE_NS    = (1750, 1850)
 WAKE_EN_FALL_NS      = 1900
 WAKE_EN_RISE_NS      = 4000
 WAKE_RECORD_NS       = 700               # after active rises
 WAKE_STOP_NS         = 5100
 WAKE_TOLERANCE_DB    = 0.5
+WAKE_RELTOL          = 1e-3
 BURST_PERIOD_NS      = 20
-BURST_NS             = 3
-BURST_READ_NS        = (2, 3)
+BURST_NS             = 2.5
+BURST_READ_NS        = (1.5, 2.5)
 
 
 def burst_starts(first_ns, last_ns):
-    return [start * 1e-9 for start in range(first_ns, last_ns - BURST_NS + 1, BURST_PERIOD_NS)]
+    """Start times in s of the bursts that fit between first_ns and last_ns."""
+    count = int((last_ns - BURST_NS - first_ns) // BURST_PERIOD_NS) + 1
+    return [(first_ns + index * BURST_PERIOD_NS) * 1e-9 for index in range(max(count, 0))]
 
 
 def gate_pwl(starts):
@@ -368,6 +373,7 @@ def wake(env):
         f"Bsig   signal 0 v = v(tone_gate) * {TONE_VOLTS} * sin(2 * pi * {TONE_HZ:g} * time)",
         "Rsig   signal rf_in 50",
         "Rload  rf_out 0 50",
+        f".option reltol={WAKE_RELTOL:g}",
     ]
     lines += macro_cards(enable=f"pwl(0 {{vdd}} {WAKE_EN_FALL_NS}n {{vdd}} {WAKE_EN_FALL_NS + 1}n 0 "
                                 f"{WAKE_EN_RISE_NS}n 0 {WAKE_EN_RISE_NS + 1}n {{vdd}})")

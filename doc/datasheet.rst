@@ -31,30 +31,66 @@ vg + dv/2, where dv = iref Rref is taken from rsil, and the comparator
 compares (I(MRb) - I(MRa))/52 with 1.083 iref. The search therefore holds the replica's
 gm times an rsil resistance, and since the load Rpar is rsil too, the gain
 follows a ratio of like resistors. Every block is drawn from the kit's PCells,
-and every figure of this datasheet comes from the extracted layouts unless it
-says otherwise.
+and the four blocks are placed and wired into one hard macro, lna_macro,
+whose own extraction every figure of this datasheet comes from unless it says
+otherwise.
+
+For a duty-cycled receiver the macro has a standby mode. The request en
+enters trim_sar, which drives the macro's pin active. In standby the
+reference mirror stays live from the iref pin, every copy of it is cut at its
+drain, and the bias lines are pulled to their off rails, so the macro draws
+only leakage and keeps its trim code. On wake a switch across Rbias, closed
+by trim_sar's pin wake for three clocks, recharges M1's gate.
 
 2. Pins
 =======
 
-The pins of the analog macro uwb_lna are listed below.
+The pins of the hard macro lna_macro are listed below. The four coils
+connect outside the macro, and gate and fbr are joined at Lg's terminal.
 
 =========  =========  ========================================================
 Pin        Direction  Description
 =========  =========  ========================================================
 rf_in      input      RF input, 50 ohm, DC blocked inside
 rf_out     output     RF output into 50 ohm, AC coupled
+lg_a       analog     Lg to rf_in side (after Cin)
+gate       analog     M1's gate, Lg's other terminal
+fbr        analog     feedback return, joined to gate outside the macro
+ls         analog     source coil Ls to vss
+lsh        analog     shunt coil Lsh to vdd, carries the core's DC current
+lse_a      analog     series peaking coil Lse, drain side
+lse_b      analog     series peaking coil Lse, follower side
 iref       input      50 uA reference current, sourced into the pin
 code[3:0]  input      trim code from trim_sar, 0 / vdd
 strobe     input      comparator latch enable, high for one clock a decision
 search     input      high while the search runs, powers the replica pair
 cmp        output     comparator decision, 1 when gm is above target, valid
                       while strobe is high
+active     input      high to amplify, low for standby, from trim_sar
+wake       input      high for the first three clocks of wake, closes the
+                      switch across Rbias, from trim_sar
 vdd, vss   supply     1.2 V (1.08 to 1.32 V) and ground
 =========  =========  ========================================================
 
-The trim logic trim_sar has the ports clk (10 MHz), rst_n (asynchronous,
-active low), cmp, code[3:0], strobe, search and done.
+The ports of the trim logic trim_sar are listed below. It runs on the chip's
+10 MHz clock.
+
+=========  =========  ========================================================
+Port       Direction  Description
+=========  =========  ========================================================
+clk        input      10 MHz clock
+rst_n      input      asynchronous reset, active low, starts the search
+cmp        input      from the macro
+en         input      chip-level request, high for active, synchronised by
+                      two flip-flops
+code[3:0]  output     trim code, held from the end of the search
+strobe     output     comparator latch enable
+search     output     high while the search runs
+done       output     high once the code is held
+active     output     en, or the search in progress, from a flip-flop
+wake       output     high for three clocks after each rise of active that
+                      leaves standby, from a flip-flop
+=========  =========  ========================================================
 
 3. Operating Conditions
 =======================
@@ -769,12 +805,15 @@ strobe falls, so it must be read before strobe falls.
 5. Drop search and measure the supply current of vdd. It has no limit of its
    own and is logged against the curve of section 4.3.
 6. Measure S21 at 4 GHz into 50 ohm at c. It must lie within 11 to 15 dB.
+7. Lower active and measure the supply current of vdd once it has settled.
+   It must be at most 1 uA. Raise active again.
 
 A part at code 0 therefore passes when its gain is in the window, and a part
 whose trip lies beyond code 15 fails. The check is run on transistors by the
 tester bench, which runs the search with the logic in the loop and then, in
-the same ngspice run, drives the code, search and strobe pins through the kit
-buffers as the tester would. Its row tester_check counts the failed steps.
+the same ngspice run, drives the code, search, strobe and active pins through
+the kit buffers as the tester would. Step 7 is an operating point with active
+low. Its row tester_check counts the failed steps.
 
 .. Table tester, generated by doc/make_tables.py from a sign-off run: edit the generator.
 
@@ -807,6 +846,39 @@ The tester bench of the sign-off run of the clean-clone CI run of commit 5875406
 
 .. End of table tester.
 
+5.3 Standby
+-----------
+
+en is the chip's request, high to amplify. trim_sar passes it through two
+flip-flops and drives active high while en is high or the search runs, so
+the power-up search runs once whatever en is, a standby request during the
+search waits until done, and no pulse of en restarts the search. The code is
+held through standby, and no search runs on wake. active follows en two to
+three clock periods after en moves. The sequence is listed below.
+
+======================  =====================================================
+Event                   Action
+======================  =====================================================
+en falls                after done, active falls 2 to 3 clocks later
+active low              the copies of the reference mirror are cut at their
+                        drains, vbp goes to vdd, vg, vcas and the sink's
+                        gate vsk go to vss, M1's gate discharges through
+                        Rbias
+en rises                active rises 2 to 3 clocks later, with wake
+wake high (3 clocks)    the PMOS across Rbias joins M1's gate to vg
+wake falls              the residual settles through Rbias
+======================  =====================================================
+
+The reference mirror keeps its current from the iref pin in standby, not from
+vdd, so its gate line does not have to recharge on wake. The standby current
+is read 2 us and 3 us after active falls, and the wake-up is the time from
+active rising until the 4 GHz burst gain stays within 0.5 dB of its value
+before standby, after 2 us of standby.
+
+.. Table standby, generated by doc/make_tables.py from a sign-off run: edit the generator.
+
+.. End of table standby.
+
 6. Blocks
 =========
 
@@ -820,10 +892,13 @@ lna_core        M1 (153 x 4 um), M2 (40 x 4 um) and M4 (4 x 4 um), Mb
                 (12 x 4 um on 15.4 ohm), Rfb1 (1.49 kohm), Rfb2 (743 ohm),
                 Cfb, Rpar (142 ohm), Rse (940 ohm), the follower M3
                 (22 x 4 um) with its sink Msk (216 x 4 um, l = 0.5 um) on
-                10.2 ohm, Cin (8.3 pF), C1, Cout, vg and vcas decoupling
+                10.2 ohm, Cin (8.3 pF), C1, Cout, vg and vcas decoupling,
+                the wake-up PMOS across Rbias (40 um) and the vsk pull-down
 bias_dac        cascoded mirror from iref, cascoded steered 4-bit DAC, vbp
                 diode of 22 fingers and its 24-finger copies (Mb's feed,
-                vcas copy), Rref and comparator reference copies
+                vcas copy), Rref and comparator reference copies, a cut
+                switch at the drain of every copy, the vbp pull-up and the
+                vg and vcas pull-downs
 gm_replica      MRa and MRb, 26 units of 2 x 4 um a side in an ABBA array
                 with dummies, each unit on its own 92.2 ohm source
                 resistor, split Rref of 2 x 8 rsil stripes (1.2 kohm a
@@ -831,9 +906,11 @@ gm_replica      MRa and MRb, 26 units of 2 x 4 um a side in an ABBA array
 gm_comparator   long-L PMOS mirrors with N = 52 (4160 um diodes) in
                 common-centroid PCells, subtraction node, clamp,
                 preamplifier and strobed latch
-uwb_lna         the four blocks and the coils Lg 1.7 nH, Ls 0.48 nH,
-                Lsh 5.3 nH and Lse 4.4 nH
-trim_sar        the search state machine in SystemVerilog
+lna_macro       the four blocks placed and wired, the hard macro
+uwb_lna         lna_macro and the coils Lg 1.7 nH, Ls 0.48 nH, Lsh 5.3 nH
+                and Lse 4.4 nH, for the benches
+trim_sar        the search state machine and the standby request in
+                SystemVerilog
 lna_model       real-number model of gain, NF and cubic term against code
 ==============  ============================================================
 
@@ -943,6 +1020,39 @@ Each PNG is made by doc/plots/layout_png.py from the GDS of `make layout`.
 
 .. image:: plots/gm_comparator_layout.png
 
+The hard macro lna_macro is placed and wired by layout/lna_macro.py, which
+reads the four drawn blocks, places each as an instance and joins them with
+straight wires on Metal4 to TopMetal2, every wire written out and sized by
+the kit's current-density rule for its current. lna_core sits at the left end
+with its RF pins on the macro's edges, bias_dac is mirrored to face one
+wiring channel, and gm_replica and gm_comparator sit across that channel.
+vdd and vss run as TopMetal2 rails. The macro measures 1283.84 by 162.80 um.
+
+.. image:: plots/lna_macro_layout.png
+
+The build makes the views below. None of them is committed.
+
+===================================  ========================================
+View                                 Made by
+===================================  ========================================
+build/layout/lna_macro.gds           make layout (layout/lna_macro.py)
+build/lef/lna_macro.lef              make lef, from the drawn top cell: each
+                                     pin on its net's metal, the rest under
+                                     OBS on Metal1 to TopMetal2
+build/extracted/lna_macro.spice      signoff extract, flat, with the
+                                     schematic's net names
+build/merged/lna_macro.spice         make merged, parallel fingers merged
+cells/lna_macro.spice                the schematic, committed
+model/lna_model.sv                   the real-number model, committed
+===================================  ========================================
+
+The wires between the blocks add the extracted capacitance below, which the
+macro's extraction carries into every row.
+
+.. Table wires, generated by doc/make_tables.py from a sign-off run: edit the generator.
+
+.. End of table wires.
+
 The drawn blocks and the results of their own configurations are listed
 below. Every figure is from `signoff run` of each configuration in the
 clean-clone CI run of commit 5875406 (extracted layout, one instance a
@@ -970,12 +1080,15 @@ rules were not run.
 ===============
 
 Every figure of section 4 comes from `signoff run signoff/uwb_lna.toml` on
-the extracted layouts, with the search transient on transistors and the logic
-in d_cosim. Each block's netlist is Magic's extraction with the parallel
-fingers of every device merged into one instance of m fingers
+the extraction of the drawn macro lna_macro, which holds the four blocks and
+the wires between them, with the search transient on transistors and the
+logic in d_cosim. The netlist is Magic's flat extraction of the macro with
+the parallel fingers of every device merged into one instance of m fingers
 (layout/merge_fingers.py, make merged), which signoff matches against the
 schematic and which the kit's mismatch model draws once a device, as it does
-for the schematic. The benches are listed below.
+for the schematic. The blocks keep their own configurations, whose rows
+simulate the blocks' own extractions under the macro's schematic. The
+benches are listed below.
 
 ==========  ==================================================================
 Bench       What it does
@@ -995,10 +1108,18 @@ model       S21 at every code, NF at codes 0, 8 and 15, low power sweeps at
             fit, its largest S21 error and its IIP3 error at code 4
 tester      search, then the check of section 5.2 on the pins: strobes at the
             settled code and the next, supply current with search low, S21
-            at 4 GHz, and the supply current at every code from op
+            at 4 GHz, the supply current at every code from op, and the
+            supply current with active low from op
+standby     search with en high, en low after done, supply current 2 us and
+            3 us after active falls, the code kept
+wake        search, 2 us of standby, then en high with 2.5 ns bursts of 4 GHz
+            every 20 ns, the time from active rising until the burst gain
+            stays within 0.5 dB of its value before standby
 sar_bench   self-checking bench of trim_sar around lna_model at the four
-            corners' parameters, with mid-search reset, clock pause and stuck
-            comparator
+            corners' parameters, with mid-search reset, clock pause, stuck
+            comparator, en low at reset release, en falling at the MSB
+            strobe and rising 2 us later, en pulses shorter than the search
+            and en toggling after done
 sar_reset   reset test in Icarus, counting unknown outputs
 sar_flow    stock OpenROAD flow of trim_sar, slow and fast corners, 5% derate
 ==========  ==================================================================

@@ -339,6 +339,70 @@ sweeps at codes 0, 8 and 15 in the same ngspice run, and the model bench
 compares S21 at all 16 codes and IIP3 at code 4, outside the fit (section
 4.1).
 
+1.30 NMOS wake-up switch off at ss_cold
+--------------------------------------
+
+The switch across Rbias was first an NMOS with its gate at vdd. vg sits at
+0.53 to 0.64 V over the corners, so at ss_cold, 1.08 V, the switch has
+0.45 V of gate drive against a threshold raised by its source at vg, and a
+10 um device read 311 kohm (op of a lone switch on the kit's corner models,
+vg from the settle bench of the sign-off run of commit 5875406), far above
+the 10 kohm that it must bypass. A PMOS with its gate pulled to vss and its
+well on vdd reads 1.8 to 2.8 kohm at 20 um at all four corners, so XMwake is
+a 40 um PMOS (0.9 to 1.4 kohm, 10 to 15 ns with the gate node's 10.7 pF).
+
+1.31 An undriven en put the macro in standby
+--------------------------------------------
+
+ngspice does not flag a node that only a bridge reads, and it read the new
+en input as 0. A logic-only deck without a source on en let active fall one
+clock after done, before the function bench's burst. Every bench that runs
+the logic now drives en (benches/rfbench.py, macro_cards).
+
+1.32 Slack group with a space in its name
+-----------------------------------------
+
+The max delay on en adds an OpenSTA path group named "path delay", which the
+flow's slack reader took for an unreadable line, so the flow's figures
+failed although the flow was clean. The reader now takes a group name of
+several words, with tests of a report where that group is the worst at one
+corner and not at the other.
+
+1.33 Macro vss vias over the blocks' rings
+------------------------------------------
+
+The macro's first DRC run gave 159 V1.a, 159 M2.c1 and 732 V1.b errors along
+the bottom of the blocks, where the vss stacks of the assembly script put
+Via1 cuts over the blocks' own rings, which carry Via1 cuts of the core's
+Metal2 vss strap. The stacks' cuts now stay outside the blocks' outlines and
+only Metal1 and Metal2 reach over the rings.
+
+1.34 Standby read at the bench's wait
+-------------------------------------
+
+On the merged extracted blocks at tt the standby current fell from 0.88 uA
+0.5 us after active fell to 0.52, 0.39 and 0.36 uA at 1, 2 and 3 us (scratch
+deck of the blocks' netlists at code 2, active from a PWL source). The flat
+part, 0.30 uA at tt, is the off-state leakage of the 864 um sink Msk under
+the follower M3, whose gate stays at vdd through Rg3. The falling part is
+pref in bias_dac, whose diode charges its own gate towards vdd in
+subthreshold once xcutpsink opens, so its current falls about as 1/t. The
+standby rows therefore read the current 2 us and 3 us after active falls,
+and the flat row bounds their difference to 0.1 uA. With the vsk pull-down
+off its net (the planted fault standby_vsk_open), the standby bench reads
+5.46 uA at 2 us and 3.73 uA at 3 us at tt.
+
+1.35 Wake bench too slow with a continuous tone
+-----------------------------------------------
+
+The first wake bench ran a continuous 4 GHz tone for 1.1 us on the macro and
+took over 25 minutes at tt on one thread, beyond CI's budget. Bursts of
+3 ns every 20 ns cut it to 14 minutes and read 142 ns of wake-up at tt
+(signoff sim of the wake bench at tt, merged extraction of the macro). The
+bench now runs 2.5 ns bursts every 20 ns at reltol 1e-3, read over the last
+nanosecond of each burst. Each burst of 4 GHz costs about 8 s on one thread
+at reltol 1e-4 and 3 s at 1e-3, against 48 s for the whole search.
+
 2. Attempts at Missed Limits
 ============================
 

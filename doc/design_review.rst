@@ -32,8 +32,9 @@ by simulation on the merged extracted netlists.
 The revision for the crossings, the trim's accuracy, the assembled macro and
 a standby mode was read by one reviewer by hand calculation, with the
 measured state of the merged extracted netlists. Its five findings are R27
-to R31. R28 to R30 concern the standby mode, which is not built yet, so no
-row covers them.
+to R31. R28 to R30 concern the standby mode, which was built after that
+reading, with the rows and cases below, all run on the extraction of the
+assembled macro.
 
 2. Findings
 ===========
@@ -283,20 +284,33 @@ The findings are listed below with their severity.
      - Wake-up from standby takes 0.6 to 0.8 us, as M1's gate recharges
        through Rbias after the reference mirror.
      - serious
-     - Open: the standby mode is not built.
-     - None yet.
+     - The reference mirror stays live from the iref pin in standby and
+       its copies are cut at their drains. A 40 um PMOS across Rbias,
+       closed by trim_sar's wake pin for the first three clocks of wake,
+       joins M1's gate to vg (0.9 to 1.4 kohm). Its off-state capacitance
+       is in the extracted macro on which the NF and S11 rows run.
+     - Row wake_time (at most 500 ns) at every corner, wake bench.
    * - R29
      - A standby request during the search leaves a wrong code, and en
        pulses shorter than the search restart it for ever.
      - serious
-     - Open: the standby mode is not built.
-     - None yet.
+     - en enters trim_sar through two flip-flops, and trim_sar drives
+       active as en or the search in progress, so a request during the
+       search waits until done. The search never reads en, so no pulse
+       restarts it, and the code is held through standby.
+     - sar_bench cases at the four corners' parameters: en low at reset
+       release, en falling at the MSB strobe and rising 2 us later, en
+       pulses from 20 to 700 ns, en toggling after done.
    * - R30
      - Standby current read at the bench's wait reads the decay of the
        sink's gate, not the leakage.
      - moderate
-     - Open: the standby mode is not built.
-     - None yet.
+     - vsk and vcas are pulled to vss in standby, with vg, and vbp to
+       vdd. The current is read 2 us and 3 us after active falls.
+     - Rows standby_current (at most 1 uA at tt) and standby_flat (the two
+       readings within 0.1 uA) at every corner, standby bench; planted
+       fault standby_vsk_open, the vsk pull-down off its net in both
+       views, caught by standby_current.
    * - R31
      - Doubling the replica gives about 3.0% of gm1 R(Rpar), over the 2.5%
        aimed for, because dl and dw are drawn once an instance.

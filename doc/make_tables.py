@@ -3,15 +3,16 @@
 # ----------------------------------------------------------------------------
 """Writes the tables of the datasheet's characteristics, between its two
 marker comments, from the spec/values.csv and the lna bench logs that
-`signoff run signoff/uwb_lna.toml` leaves, and the crossings table of the
-design notes from the logs of `make crossings`.
+`signoff run signoff/uwb_lna.toml` leaves, the crossings table of the
+design notes from the logs of `make crossings`, and the wire table from the
+output of `make wire-caps`.
 
-    python3 doc/make_tables.py RUN CROSSINGS LABEL CROSSINGS_LABEL
+    python3 doc/make_tables.py RUN CROSSINGS LABEL CROSSINGS_LABEL WIRES
 
 LABEL names the sign-off run in the text (for example "the sign-off run of
 commit 1234abc"), CROSSINGS is the folder of `make crossings` and
 CROSSINGS_LABEL names its run. A row that the run did not give at one of its
-corners fails, as does a missing log.
+corners fails, as does a missing log or wire table.
 """
 
 import csv
@@ -52,6 +53,16 @@ CROSSED = (
     ("gm1_rpar",          "gm1 R(Rpar)",     2),
 )
 
+CROSSED_STANDBY = (
+    ("standby_ua",         "Standby (uA)",          3),
+    ("standby_change_ua",  "Change (uA)",           3),
+)
+
+CROSSED_WAKE = (
+    ("code",               "Code",                  0),
+    ("wake_ns",            "Wake-up (ns)",          0),
+)
+
 MODEL = (
     ("code",                "Code",                   0),
     ("s21_transistor_db",   "S21 MOS (dB)",           2),
@@ -70,7 +81,23 @@ TESTER = (
     ("cmp_at_next",    "cmp at code + 1",   0),
     ("supply_ma",      "vdd current (mA)",  2),
     ("s21_4g_db",      "S21 4 GHz (dB)",    2),
+    ("standby_ua",     "Standby (uA)",      3),
     ("check_failures", "Failed steps",      0),
+)
+
+STANDBY = (
+    ("active_ma",          "Active (mA)",           2),
+    ("standby_first_ua",   "Standby at 2 us (uA)",  3),
+    ("standby_second_ua",  "Standby at 3 us (uA)",  3),
+    ("standby_change_ua",  "Change (uA)",           3),
+)
+
+WAKE = (
+    ("code",               "Code",                  0),
+    ("gain_before_db",     "Gain before (dB)",      2),
+    ("wake_pulse_ns",      "wake pulse (ns)",       0),
+    ("wake_ns",            "Wake-up (ns)",          0),
+    ("wake_end_error_db",  "Error at 700 ns (dB)",  3),
 )
 
 # ============================================================================
@@ -97,6 +124,9 @@ ROWS = (
     ("s21_ripple",      "In-band S21 ripple (dB)",                "<= 1",           2, CORNERS),
     ("gm1_rpar_spread", "gm1 R(Rpar), sigma over mean, 20 samples", "<= 0.025",     3, ("tt", "ff_cold")),
     ("tester_check",    "Failed steps of the tester's check",     "0",              0, ("tt", "ss_hot")),
+    ("standby_current", "Standby current (uA)",                   "<= 1",           3, ("tt",)),
+    ("standby_flat",    "Standby current, 2 us less 3 us (uA)",   "-0.1 to 0.1",    3, CORNERS),
+    ("wake_time",       "Wake-up to 0.5 dB (ns)",                 "<= 500",         0, CORNERS),
 )
 
 STRETCH = (
@@ -181,15 +211,16 @@ def crossing_names(configuration=CROSSINGS_CONFIGURATION):
     return names
 
 
-def crossing_logs(folder, names):
-    return [(name, Path(folder) / name / "spec" / "lna" / name / "command.log") for name in names]
+def crossing_logs(folder, names, bench="lna"):
+    return [(name, Path(folder) / name / "spec" / bench / name / "command.log") for name in names]
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: make_tables.py RUN CROSSINGS LABEL CROSSINGS_LABEL", file=sys.stderr)
+    if len(argv) != 6:
+        print("usage: make_tables.py RUN CROSSINGS LABEL CROSSINGS_LABEL WIRES", file=sys.stderr)
         return 2
     run, crossings, label, crossings_label = Path(argv[1]), Path(argv[2]), argv[3], argv[4]
+    wires = wire_table(Path(argv[5]))
     values, netlists = read_values(run / "spec" / "values.csv")
 
     def logs(bench, corners):
@@ -225,12 +256,27 @@ def main(argv):
             "",
             *log_table(logs("tester", TESTER_CORNERS), TESTER),
         ],
+        "standby": [
+            f"The standby bench of {label} gives the supply currents below, with no",
+            "mismatch, and its wake bench the wake-up.",
+            "",
+            *log_table(logs("standby", CORNERS), STANDBY),
+            "",
+            *log_table(logs("wake", CORNERS), WAKE),
+        ],
+        "wires": wires,
     }
     notes = {
         "crossings": [
             f"The lna bench gives the figures below at each crossing, in {crossings_label}.",
             "",
             *log_table(crossed, CROSSED),
+            "",
+            "The standby and wake benches of the same runs give the figures below.",
+            "",
+            *log_table(crossing_logs(crossings, crossing_names(), "standby"), CROSSED_STANDBY),
+            "",
+            *log_table(crossing_logs(crossings, crossing_names(), "wake"), CROSSED_WAKE),
         ],
     }
     for path, document_blocks in ((ROOT / "doc" / "datasheet.rst", blocks), (ROOT / "doc" / "design_notes.rst", notes)):
@@ -239,6 +285,16 @@ def main(argv):
             document = replace_between(document, name, block)
         path.write_text(document)
     return 0
+
+
+def wire_table(path):
+    """The table that layout/wire_caps.py wrote, which names its own commit."""
+    if not path.is_file():
+        raise SystemExit(f"no wire table at {path}")
+    lines = path.read_text().rstrip("\n").splitlines()
+    if not any(line.startswith(".. list-table::") or line.startswith("====") for line in lines):
+        raise SystemExit(f"{path} holds no table")
+    return lines
 
 
 def markers(name):

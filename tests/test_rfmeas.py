@@ -747,3 +747,11 @@ def test_macro_read_as_flat_only_when_it_holds_no_blocks():
     assert rfbench.macro_is_flat(flat + "\n" + blocks) is True
     assert rfbench.macro_is_flat(blocks) is False
     assert rfbench.macro_is_flat(hierarchy) is False
+
+
+def test_bursts_fit_their_span_and_the_gate_follows_them():
+    starts = rfbench.burst_starts(1750, 1850)
+    assert [round(start * 1e9, 6) for start in starts] == [1750, 1770, 1790, 1810, 1830]
+    assert rfbench.burst_starts(1750, 1752) == []
+    gate = rfbench.gate_pwl(starts[:1])
+    assert gate == "pwl(0 0 1750.0000n 0 1750.1000n 1 1752.5000n 1 1752.6000n 0)"

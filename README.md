@@ -1,6 +1,6 @@
 # UWB Low-Band LNA with Power-Up gm Trim
 
-A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an impulse-radio ranging receiver, in IHP SG13G2 on sg13_lv MOS at 1.2 V. The core is a cascode common-source stage with active shunt partial feedback, shunt-series peaking and a source-follower output. At power-up a 4-bit successive-approximation search sets the bias so that gm1 times an rsil resistor is constant, which holds the gain to a ratio of like resistors over process and temperature.
+A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an impulse-radio ranging receiver, in IHP SG13G2 on sg13_lv MOS at 1.2 V. The core is a cascode common-source stage with active shunt partial feedback, shunt-series peaking and a source-follower output. At power-up a 4-bit successive-approximation search sets the bias so that gm1 times an rsil resistor is constant, which holds the gain to a ratio of like resistors over process and temperature. A standby mode, requested by en through the trim logic, cuts the macro to its leakage and keeps the trim code, and a switch across M1's gate feed brings the gain back within 0.5 dB in well under half a microsecond.
 
 ```
               iref   code[3:0]                       strobe   search      cmp
@@ -76,11 +76,11 @@ After a sign-off run, the model's parameter files, the datasheet's tables and it
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, the macro uwb_lna and the coil model |
+| cells/ | one SPICE subcircuit per block, the hard macro lna_macro, the benches' uwb_lna (macro and coils) and the coil model |
 | rtl/ | trim_sar and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model lna_model, its bench, its characterisation and the parameters of each corner (`make model-parameters`) |
 | benches/ | the ngspice benches and the measurement code, benches/logic the logic's checks and flow |
-| layout/ | KLayout scripts of the drawn cells |
+| layout/ | KLayout scripts of the drawn blocks and of the assembled macro and its LEF, the finger merge and the wire capacitance table |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes and plots |
 | tests/ | tests of the project's own measurements, planted faults |
