@@ -22,7 +22,8 @@ Vclk    clk     0  0
 Vrst    rst_n   0  0
 Rcmp    cmp     0  100k
 
-Xdut    iref code0 code1 code2 code3 vg vbp vcas irefp irefn icmp vdd 0 bias_dac
+* active tied to vdd, out of standby
+Xdut    iref code0 code1 code2 code3 vg vbp vcas irefp irefn icmp vdd vdd 0 bias_dac
 
 * ============================================================================
 * Loads

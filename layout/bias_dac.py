@@ -265,10 +265,10 @@ def draw_array():
 # gate is ncasc.
 #
 # Each copy's cut switch stands over its cascode, under the Metal4 channel,
-# with its tops aligned so that one Metal2 line takes active to every gate.
+# with the tops aligned so that one Metal2 line takes active to every gate.
 # The switch's odd column takes the cascode drain on a short Metal3 riser
-# from below, and its even columns give the output riser at the column
-# where the copy's output left before, so no output line grows.
+# from the drain strap, and its even columns give the output riser straight
+# up from the same spot, so the switch adds no length to vbp, icmp or irefn.
 
 CASCODE_ORDER = ["xmcpsink", "xmcrefn", "xmcbase", "xmcbit0", "xmcbit1",
                  "xmcbit2", "xmcbit3", "xmcref", "xmccmp"]
@@ -612,8 +612,8 @@ def build():
     draw_cap(routes)
 
     # upper rows
-    # The two standby tracks run under the switch row's tap strip, which
-    # keeps the rows above, and the cell's outline, where they were.
+    # The switch row sits 1.6 um over the last track, so the two standby
+    # tracks pass under its tap strip and the rows above keep their heights.
     switch_y = routes.top + 1.6
     units_y = draw_switches(routes, cascodes, cuts, switch_y) + 5.0
     units_top, units_end = draw_units(routes, units_y)
