@@ -403,6 +403,21 @@ bench now runs 2.5 ns bursts every 20 ns at reltol 1e-3, read over the last
 nanosecond of each burst. Each burst of 4 GHz costs about 8 s on one thread
 at reltol 1e-4 and 3 s at 1e-3, against 48 s for the whole search.
 
+1.36 Layout traps of the standby devices
+----------------------------------------
+
+The cut switches of bias_dac stand over their copies' cascodes, each taking
+the cascode drain on a short Metal3 riser and giving the output riser at the
+drain column where the copy's output left before, so no output line grew.
+The first DRC run found pSD.b between the last xmvg unit and the vbp pull-up
+(0.5 um, moved to 1 um) and a Metal3 notch where xcutpsink's output riser came
+0.57 um from xmpref's drop of the same net (the switch moved to the first
+drain column). LVS then failed once, because the Metal2 active line started
+right of the moved switch's gate. In lna_core the wake-up PMOS sits in its own
+well between Rbias and the M1 array, and its drains add 6.1 fF of wiring to
+M1's gate (54.7 to 60.8 fF, Magic's extraction of lna_core), 4.9 fF of it to
+vg through the interleaved drain and source columns.
+
 2. Attempts at Missed Limits
 ============================
 
