@@ -101,7 +101,7 @@ CROSSINGS := $(filter-out $(SIGNOFF_CORNERS),$(shell awk '/^\[\[corner\]\]/ {cor
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@printf '%s\n' $(CROSSINGS) | xargs -P 8 -I NAME sh -c \
-	    'signoff sim signoff/crossings.toml lna standby wake --corner NAME -j 1 --out $(BUILD)/crossings/NAME \
+	    'signoff sim signoff/crossings.toml lna standby wake --corner NAME --samples 0 -j 1 --out $(BUILD)/crossings/NAME \
 	        > $(BUILD)/crossings/NAME.log 2>&1; grep -E "^(lna|standby|wake) NAME" $(BUILD)/crossings/NAME.log'
 
 # ============================================================================
