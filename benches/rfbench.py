@@ -275,8 +275,8 @@ def function(env):
 # later. The standby current is read twice, 2 us and 3 us after active falls,
 # each as a 100 ns average, so that a node still decaying through a diode
 # shows as a change between the two. The wake bench raises en again after 2
-# us of standby, with a 4 GHz tone on from before active rises, and reads
-# the amplitude in 1 ns windows against its value before standby.
+# us of standby, with 4 GHz bursts from before active rises, and reads each
+# burst against the bursts before standby.
 
 STANDBY_EN_FALL_NS   = 1500
 STANDBY_READS_NS     = (2000, 3000)
@@ -288,8 +288,10 @@ STANDBY_STOP_NS      = 5000
 # eighth of the time. Bursts after standby begin 150 ns after en rises,
 # since active follows en two to three clocks later. The reference is the
 # mean of the bursts before standby, read alike, so that the bursts' own
-# start-up cancels. The bench runs at reltol 1e-3, which reads the burst gain
-# within 0.01 dB of 1e-4 at less than half the time.
+# start-up cancels. The bench runs at reltol 1e-3 in less than half the time
+# of 1e-4. That reads the burst gain about 0.15 dB low at tt, before standby
+# and after it alike, and the last burst of the record lands within 0.05 dB
+# of the reference at every corner run.
 
 WAKE_REFERENCE_NS    = (1750, 1850)
 WAKE_EN_FALL_NS      = 1900

@@ -111,10 +111,11 @@ ff_cold    fast      1.32     -40          bcs
 ==================
 
 Every figure of this section comes from one run, `signoff run
-signoff/uwb_lna.toml`, named in each table, with every block simulated from
-its extracted layout with the parallel fingers of each device merged into
-one instance (make merged), and the kit buffers from the kit's own layout
-(the run names this view "configured"). S21, S11 and NF are
+signoff/uwb_lna.toml`, named in each table, with the drawn macro simulated
+from its own extraction, the wires between the blocks included, with the
+parallel fingers of each device merged into one instance (make merged), and
+the kit buffers from the kit's own layout (the run names this view
+"configured"). S21, S11 and NF are
 taken at the code that the search settled on in the same ngspice run.
 
 4.1 Rows of the Specification

@@ -395,13 +395,17 @@ off its net (the planted fault standby_vsk_open), the standby bench reads
 1.35 Wake bench too slow with a continuous tone
 -----------------------------------------------
 
-The first wake bench ran a continuous 4 GHz tone for 1.1 us on the macro and
-took over 25 minutes at tt on one thread, beyond CI's budget. Bursts of
-3 ns every 20 ns cut it to 14 minutes and read 142 ns of wake-up at tt
-(signoff sim of the wake bench at tt, merged extraction of the macro). The
-bench now runs 2.5 ns bursts every 20 ns at reltol 1e-3, read over the last
-nanosecond of each burst. Each burst of 4 GHz costs about 8 s on one thread
-at reltol 1e-4 and 3 s at 1e-3, against 48 s for the whole search.
+The first wake bench ran a continuous 4 GHz tone for 1.1 us and had not
+finished after 25 minutes at tt on one thread (the blocks' merged
+extractions), beyond CI's budget. Bursts of 3 ns every 20 ns took 14
+minutes and read 142 ns of wake-up at tt (signoff sim of the wake bench at
+tt, merged extraction of the macro, reltol 1e-4). Each burst costs about
+8 s on one thread at reltol 1e-4 and 3 s at 1e-3, against 48 s for the
+whole search. The bench now runs 2.5 ns bursts every 20 ns at reltol 1e-3,
+each read over its last nanosecond. At 1e-3 the burst gain reads about
+0.15 dB under 1e-4 (12.77 against 12.92 dB at tt, scratch run of the same
+deck), before standby and after it alike, and the last burst of every
+record so far lands within 0.05 dB of the reference.
 
 1.36 Layout traps of the standby devices
 ----------------------------------------
