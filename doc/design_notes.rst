@@ -420,7 +420,25 @@ drain column). LVS then failed once, because the Metal2 active line started
 right of the moved switch's gate. In lna_core the wake-up PMOS sits in its own
 well between Rbias and the M1 array, and its drains add 6.1 fF of wiring to
 M1's gate (54.7 to 60.8 fF, Magic's extraction of lna_core), 4.9 fF of it to
-vg through the interleaved drain and source columns.
+vg through the interleaved drain and source columns. With its own off-state
+capacitance, 19.0 fF at 4 GHz at tt (.ac of the extracted switch with its
+gate at vdd and both sides at 0.6 V), the switch adds about 25 fF to M1's
+gate, against about 1.4 pF of M1 itself.
+
+1.37 Gain overshoot on wake
+---------------------------
+
+With a continuous 4 GHz tone on the blocks' merged extractions (scratch deck,
+code held at 2, active and wake from PWL sources), the gain overshoots by up
+to 1.37 dB about 100 ns after active rises, then settles within 0.5 dB
+156 to 164 ns after it at tt, ss_hot and ss_cold. The cascode drains of the
+reference copies sit at vss behind their open cut switches, and the step
+when the switches close kicks the iref line, so vbp dips and vg overshoots
+for that time. Opening the wake switch costs at most 0.18 dB, which decays
+through Rbias. The wake-up stays well inside 500 ns, so no device was
+resized. A PMOS pull-up of pref, gated like the vbp pull-up, would also
+remove the falling tail of the standby current (section 1.34). It was not
+added, because the flat row holds at every corner and crossing without it.
 
 2. Attempts at Missed Limits
 ============================
