@@ -168,17 +168,39 @@ model-parameters:
 # ============================================================================
 # signoff exits 1 on SIGNOFF FAIL and 0 on PASS or OPEN; the open items are
 # printed from signoff/pending so that every run shows them.
+#
+# Configurations without planted faults run side by side, each with a
+# temporary folder of its own for the kit's PCell library, and their logs are
+# printed in order once all have ended. Those with faults run one at a time
+# afterwards, because a fault copies the project's build folder, which the
+# others would be writing.
+
+FAULTED  := $(shell grep -l '^\[\[fault\]\]' $(CONFIGS))
+PARALLEL := $(filter-out $(FAULTED),$(CONFIGS))
 
 test: signoff pytest
 
 signoff: all
-	@mkdir -p $(BUILD)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@rm -rf $(BUILD)/signoff_logs; mkdir -p $(BUILD)/signoff_logs; \
+	for config in $(PARALLEL); do \
+	    name=$$(basename $$config .toml); \
+	    ( TMPDIR=$$(mktemp -d) signoff run $$config > $(BUILD)/signoff_logs/$$name.log 2>&1; \
+	      echo $$? > $(BUILD)/signoff_logs/$$name.rc ) & \
+	done; wait; \
+	status=0; \
+	for config in $(PARALLEL); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat $(BUILD)/signoff_logs/$$name.log; \
+	    [ "$$(cat $(BUILD)/signoff_logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	for config in $(FAULTED); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pytest:
 	python3 -m pytest -q tests

@@ -2,6 +2,7 @@
 # tester.py   Tester's trim check on transistors
 # ----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +21,7 @@ CMP_READ_NS = 2          # before strobe falls, while the latch holds
 SUPPLY_SETTLE_NS = 300   # after search falls
 SUPPLY_WINDOW_NS = 100
 STANDBY_LIMIT_UA = 1.0
+STANDBY_TEST_C   = 27     # the standby limit is the datasheet's, at room temperature
 TESTER_COLUMNS = ["v(strobe)", "v(search)", "v(logic_cmp)", "v(code0)", "v(code1)", "v(code2)", "v(code3)",
                   "i(Vdd)"]
 
@@ -32,12 +34,14 @@ TESTER_COLUMNS = ["v(strobe)", "v(search)", "v(logic_cmp)", "v(code0)", "v(code1
 # much gm at the smallest current), so cmp at code 0 is only reported, and the
 # part passes on its S21. cmp at code 1 must still read 1, as the search saw.
 # At code 15 the trip lies beyond the top of the DAC and the part fails.
-# With active low the part must draw no more than the standby limit.
+# With active low the part must draw no more than the standby limit at room
+# temperature. At other temperatures the reading is logged, not judged,
+# because the limit is the leakage at 27 C.
 
 STEPS = ("code", "cmp_at_code", "cmp_at_next", "s21_4g_db", "standby_ua")
 
 
-def check_steps(code, cmp_at_code, cmp_at_next, s21_db, standby_ua):
+def check_steps(code, cmp_at_code, cmp_at_next, s21_db, standby_ua, standby_limit_ua):
     """Pass (True) or fail of each step of the check, None where a step is not judged."""
     if code not in range(TOP_CODE + 1):
         raise MeasureError(f"code {code!r} is not a trim code")
@@ -52,8 +56,19 @@ def check_steps(code, cmp_at_code, cmp_at_next, s21_db, standby_ua):
         "cmp_at_code": None if code == 0 else cmp_at_code == 0,
         "cmp_at_next": None if code == TOP_CODE else cmp_at_next == 1,
         "s21_4g_db": S21_WINDOW_DB[0] <= s21_db <= S21_WINDOW_DB[1],
-        "standby_ua": standby_ua <= STANDBY_LIMIT_UA,
+        "standby_ua": None if standby_limit_ua is None else standby_ua <= standby_limit_ua,
     }
+
+
+def header_temperature(text):
+    """The .temp of a corner's header, in C; exactly one must be there."""
+    found = re.findall(r"^\s*\.temp\s+(\S+)", text, re.M | re.I)
+    if len(found) != 1:
+        raise MeasureError(f"the header gives {len(found)} .temp lines, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"the header's .temp reads {found[0]!r}") from None
 
 
 def count_failures(steps):
@@ -187,7 +202,9 @@ def tester(env):
     # check
     cmp_at_code = readings[0]["cmp"]
     cmp_at_next = readings[1]["cmp"] if len(readings) > 1 else None
-    steps = check_steps(code, cmp_at_code, cmp_at_next, s21, standby_ua)
+    temperature = header_temperature(Path(env["SIGNOFF_HEADER"]).read_text(errors="replace"))
+    limit = STANDBY_LIMIT_UA if temperature == STANDBY_TEST_C else None
+    steps = check_steps(code, cmp_at_code, cmp_at_next, s21, standby_ua, limit)
     print(f"code = {code}")
     print(f"cmp_at_code = {cmp_at_code}")
     if cmp_at_next is not None:

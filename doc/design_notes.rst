@@ -440,6 +440,24 @@ resized. A PMOS pull-up of pref, gated like the vbp pull-up, would also
 remove the falling tail of the standby current (section 1.34). It was not
 added, because the flat row holds at every corner and crossing without it.
 
+1.38 Whole macro woken in 100 ps at the first instant
+-----------------------------------------------------
+
+The first clean-clone CI run with the standby mode (commit 534486e) failed
+the lna bench of signoff/lna_core.toml at ff_cold with "timestep too small"
+on the supply 6 ps into the search transient. The d_cosim outputs read 0 at
+the transient's initial point, so the initial solution had the macro in
+standby, and trim_sar's reset value raised active a bridge delay later,
+waking every block within the bridge's 100 ps edge with vdd already up. The
+per-finger extraction at ff_cold could not follow that step, while the
+merged netlists did. The benches now ramp the supply over 200 ns in the
+search transient, as the function bench always did, take its dc value in
+op, sp and noise, and hold it flat in the transients after the search. A
+first version ramped every transient, which left the tester's check and the
+model's power sweeps starting from 0 V, and the tester's check at tt read
+cmp 1 at the settled code. The failing deck ran through with the ramp
+(scratch copy of the CI run folder).
+
 2. Attempts at Missed Limits
 ============================
 
@@ -947,12 +965,20 @@ The cold crossings hold 0.6 to 0.9 dB of ripple and settle inside the
 range, the slow, cold, bcs crossing on code 11. Every crossing at 105 C with
 typical or wcs passives rests on code 0. Typical MOS and passives at 1.08 V
 and 105 C hold the least floor, and the fast, hot, wcs crossing the most
-gain, and both are rows of signoff/crossings.toml over 20 samples. The
-settle bench over 20 samples (signoff sim at commit a3bffc9) reads 14.59 to
-14.88 dB at ff_132_hot_wcs, inside the 15 dB ceiling by 0.12 dB, and 12.13
-to 12.89 dB at ss_132_hot_bcs, the crossing of the lowest S21 at 4 GHz. The
-lna bench over 20 samples at tt_108_hot reads 10.80 to 11.17 dB, with 11 of
-the 20 samples under 11 dB.
+gain, and both are rows of signoff/crossings.toml over 20 samples. Before
+the macro was drawn, the settle bench over 20 samples (signoff sim at commit
+a3bffc9, the blocks' own extractions) read 12.13 to 12.89 dB at
+ss_132_hot_bcs, the crossing of the lowest S21 at 4 GHz. On the macro the
+nominal floor at tt_108_hot fell from 10.99 to 10.84 dB, and no other
+crossing went under 11 dB.
+
+The standby current, bound at tt alone, reaches 25 uA at fast MOS, 1.32 V
+and 105 C, all of it leakage: the reading 1 us later differs by at most
+0.043 uA at any crossing. The wake-up is at most 281 ns, at slow or typical
+MOS, 1.08 V, -40 C and bcs passives, where the search settles on code 10 or
+11. make standby-mismatch at commit 8f4ad8c reads the standby current at tt
+over 20 samples at 0.390 to 0.396 uA, with 0.035 to 0.036 uA between its two
+readings, and the wake-up at ss_hot over 20 samples at 181 to 201 ns.
 
 4. Model and Trim Blocks on the Extracted Layouts
 ==================================================

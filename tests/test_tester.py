@@ -38,26 +38,26 @@ def check_table():
     (6, 1, 0, 16.0, 3),
 ])
 def test_codes_inside_range(code, cmp_at_code, cmp_at_next, s21, failures):
-    assert tester.count_failures(tester.check_steps(code, cmp_at_code, cmp_at_next, s21, 0.05)) == failures
+    assert tester.count_failures(tester.check_steps(code, cmp_at_code, cmp_at_next, s21, 0.05, 1.0)) == failures
 
 
 @pytest.mark.parametrize("cmp_at_code", [0, 1])
 def test_code_zero_passes_on_s21_with_either_cmp(cmp_at_code):
-    steps = tester.check_steps(0, cmp_at_code, 1, 11.5, 0.05)
+    steps = tester.check_steps(0, cmp_at_code, 1, 11.5, 0.05, 1.0)
     assert steps["cmp_at_code"] is None
     assert tester.count_failures(steps) == 0
 
 
 def test_code_zero_fails_outside_window_or_against_the_search():
-    assert tester.count_failures(tester.check_steps(0, 1, 1, 10.8, 0.05)) == 1
-    assert tester.count_failures(tester.check_steps(0, 1, 0, 11.5, 0.05)) == 1
+    assert tester.count_failures(tester.check_steps(0, 1, 1, 10.8, 0.05, 1.0)) == 1
+    assert tester.count_failures(tester.check_steps(0, 1, 0, 11.5, 0.05, 1.0)) == 1
 
 
 def test_code_fifteen_fails():
-    steps = tester.check_steps(15, 0, None, 12.0, 0.05)
+    steps = tester.check_steps(15, 0, None, 12.0, 0.05, 1.0)
     assert steps["code"] is False and steps["cmp_at_next"] is None
     assert tester.count_failures(steps) == 1
-    assert tester.count_failures(tester.check_steps(15, 1, None, 10.0, 0.05)) == 3
+    assert tester.count_failures(tester.check_steps(15, 1, None, 10.0, 0.05, 1.0)) == 3
 
 
 @pytest.mark.parametrize("code, cmp_at_code, cmp_at_next", [
@@ -70,16 +70,25 @@ def test_code_fifteen_fails():
 ])
 def test_garbled_readings_fail(code, cmp_at_code, cmp_at_next):
     with pytest.raises(MeasureError):
-        tester.check_steps(code, cmp_at_code, cmp_at_next, 13.0, 0.05)
+        tester.check_steps(code, cmp_at_code, cmp_at_next, 13.0, 0.05, 1.0)
 
 
 def test_standby_step_bound_and_garbled_reading():
-    assert tester.check_steps(6, 0, 1, 13.0, 0.99)["standby_ua"] is True
-    assert tester.count_failures(tester.check_steps(6, 0, 1, 13.0, 1.01)) == 1
-    assert tester.count_failures(tester.check_steps(6, 0, 1, 13.0, 2.0)) == 1
+    assert tester.check_steps(6, 0, 1, 13.0, 0.99, 1.0)["standby_ua"] is True
+    assert tester.count_failures(tester.check_steps(6, 0, 1, 13.0, 1.01, 1.0)) == 1
+    assert tester.count_failures(tester.check_steps(6, 0, 1, 13.0, 2.0, 1.0)) == 1
+    assert tester.check_steps(6, 0, 1, 13.0, 2.0, None)["standby_ua"] is None
     for garbled in (float("nan"), -0.5, None):
         with pytest.raises(MeasureError):
-            tester.check_steps(6, 0, 1, 13.0, garbled)
+            tester.check_steps(6, 0, 1, 13.0, garbled, 1.0)
+
+
+def test_header_temperature_read_once():
+    assert tester.header_temperature("* tt\n.lib x\n.temp 27\n.param vdd=1.2\n") == 27.0
+    assert tester.header_temperature(".TEMP -40\n") == -40.0
+    for bad in ("* no temperature\n", ".temp 27\n.temp 105\n", ".temp hot\n"):
+        with pytest.raises(MeasureError):
+            tester.header_temperature(bad)
 
 
 # ============================================================================
