@@ -46,7 +46,7 @@ def deck_head(title, header, netlist):
     macro = [] if defines(Path(netlist).read_text(errors="replace"), "lna_macro") else [f".include {ROOT}/cells/lna_macro.spice"]
     return [
         f"* {title}",
-        ".param iref_scale=1 ramp=1",
+        ".param iref_scale=1",
         f".include {header}",
         f".include {netlist}",
         *macro,
@@ -65,15 +65,7 @@ def port_cards():
     ]
 
 
-# In the search transient the supply ramps over 200 ns, as at power-up. The
-# logic's outputs read 0 at the transient's initial point and take their
-# reset values a bridge delay later. With vdd up from the start, the whole
-# macro left standby in 100 ps at that instant, which ngspice could not
-# follow at ff_cold on the per-finger extraction (timestep too small). op, sp
-# and noise take the dc value, and search_cards sets ramp to 0 for the
-# transients after the search.
-
-def macro_cards(supply="dc {vdd} pwl(0 {vdd * (1 - ramp)} 200n {vdd})", enable="dc {vdd}"):
+def macro_cards(supply="dc {vdd}", enable="dc {vdd}"):
     return [
         f"Vdd    vdd    0 {supply}",
         f"Ven    en     0 {enable}",
@@ -112,7 +104,6 @@ def search_cards():
         "echo held_code_spice = $settled",
         "alterparam hold = 1",
         "alterparam code_hold = $settled",
-        "alterparam ramp = 0",
         "reset",
     ]
 

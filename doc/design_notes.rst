@@ -450,13 +450,14 @@ the transient's initial point, so the initial solution had the macro in
 standby, and trim_sar's reset value raised active a bridge delay later,
 waking every block within the bridge's 100 ps edge with vdd already up. The
 per-finger extraction at ff_cold could not follow that step, while the
-merged netlists did. The benches now ramp the supply over 200 ns in the
-search transient, as the function bench always did, take its dc value in
-op, sp and noise, and hold it flat in the transients after the search. A
-first version ramped every transient, which left the tester's check and the
-model's power sweeps starting from 0 V, and the tester's check at tt read
-cmp 1 at the settled code. The failing deck ran through with the ramp
-(scratch copy of the CI run folder).
+merged netlists did. A supply ramp in the search transient ran that deck
+through, but in the next CI run (commit 2a091ab) two of the 20 samples at
+tt_108_hot stopped on "time reversal in Icarus Shim VPI", ngspice stepping
+back over an instant that d_cosim had already passed to Icarus, so the ramp
+was dropped. The d_cosim wrapper now gives active inverted and a bridge with
+swapped levels turns it back, so the bridges' first-point 0 reads as active
+high, trim_sar's reset value, and the macro is awake from the initial
+solution on.
 
 2. Attempts at Missed Limits
 ============================

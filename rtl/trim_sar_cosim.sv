@@ -33,6 +33,10 @@ module trim_sar_cosim (
         .wake   (wake)
     );
 
-    assign outputs = {wake, active, done, search, strobe, code};
+    // active leaves inverted. The bridges read every output as 0 at the
+    // transient's first point, before Icarus has run, and trim_sar resets
+    // active high, so an inverted bit keeps the macro awake from the start
+    // instead of waking every block in one bridge edge a moment later.
+    assign outputs = {wake, ~active, done, search, strobe, code};
 
 endmodule

@@ -107,16 +107,22 @@ vlogic_wake    logic_wake    0  0
 alogic_in    [clk rst_n logic_cmp en]
 +            [logic_d_clk logic_d_rst_n logic_d_cmp logic_d_en]     logic_adc
 alogic_sar   [logic_d_clk logic_d_rst_n logic_d_cmp logic_d_en]
-+            [logic_d_wake logic_d_active logic_d_done logic_d_search logic_d_strobe
++            [logic_d_wake logic_d_active_n logic_d_done logic_d_search logic_d_strobe
 +             logic_d_code3 logic_d_code2 logic_d_code1 logic_d_code0]  logic_sar
 alogic_out   [logic_d_code0 logic_d_code1 logic_d_code2 logic_d_code3
-+             logic_d_strobe logic_d_search logic_d_done logic_d_active logic_d_wake]
++             logic_d_strobe logic_d_search logic_d_done logic_d_wake]
 +            [logic_code0 logic_code1 logic_code2 logic_code3
-+             logic_strobe logic_search logic_done logic_active logic_wake]  logic_dac
++             logic_strobe logic_search logic_done logic_wake]  logic_dac
+
+* The wrapper gives active inverted, and this bridge turns it back, so that
+* the bridges' first-point 0 reads as active high, trim_sar's reset value.
+alogic_act   [logic_d_active_n] [logic_active]                       logic_dac_inverted
 
 .model logic_adc  adc_bridge  in_low={vdd / 2}    in_high={vdd / 2}
 +                             rise_delay=50p      fall_delay=50p
 .model logic_dac  dac_bridge  out_low=0           out_high={vdd}   out_undef={vdd / 2}
++                             t_rise=100p         t_fall=100p
+.model logic_dac_inverted  dac_bridge  out_low={vdd}  out_high=0  out_undef={vdd / 2}
 +                             t_rise=100p         t_fall=100p
 .model logic_sar  d_cosim     simulation="ivlng"  sim_args=["trim_sar_cosim.vvp"]
 +                             delay=100p
