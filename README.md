@@ -22,31 +22,34 @@ A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an 
 
 ## Results
 
-Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), with zero DRC errors, an LVS match and one row of its own in its configuration of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml and signoff/crossings.toml simulates the extracted netlists of all four blocks, with the parallel fingers of each device merged into one instance (`make merged`), and the kit buffers that stand for the logic's pins. The figures below come from the sign-off run in the clean-clone CI run of commit 5875406 (`signoff run` of every configuration: SIGNOFF PASS on the four blocks, SIGNOFF OPEN on uwb_lna and crossings with only items of signoff/pending failing), on those merged extracted netlists, the worst over the four corners.
+Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), and layout/lna_macro.py places and wires them into the hard macro lna_macro (1283.84 by 162.80 um) and writes its LEF abstract. Each block and the macro pass the kit's DRC with zero errors, match in LVS and hold one row of their own in their configurations of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml and signoff/crossings.toml simulates the macro's own extraction, the wires between the blocks included, with the parallel fingers of each device merged into one instance (`make merged`), and the kit buffers that stand for the logic's pins. The figures below come from the sign-off run in the clean-clone CI run of commit d2a5531 (`signoff run` of every configuration: SIGNOFF PASS on the four blocks and the macro, SIGNOFF OPEN on crossings, and SIGNOFF FAIL on uwb_lna for the band floor over mismatch at ss_hot, which has since been put in signoff/pending), the worst over the four corners.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
-| S21, 3.1 to 4.85 GHz | at least 11 dB | 11.29 dB (11.08 dB at the worst of 20 mismatch samples) | ss_hot |
-| NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.07 dB | ss_hot |
-| S11, 3.1 to 4.85 GHz | at most -8 dB | -9.16 dB | ss_hot |
-| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 20.9 / 0.65 | tt / ss_hot |
-| S21 at 4 GHz after the trim, 20 samples a corner | 11 to 15 dB | 12.48 to 13.77 dB | tt, ss_cold |
-| S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 13.06 dB (code 2) | tt |
-| Burst gain after power-up and trim | at least 11 dB | 12.92 dB (12.99 dB at tt) | ff_cold |
-| Supply power after trim | at most 14 mW at tt | 13.45 mW | tt |
-| Model S21 against the transistors at 4 GHz, all 16 codes | within 0.5 dB | 0.251 dB | ss_hot |
-| Model IIP3 at code 4, outside the fit | within 1 dB | -0.81 dB | ss_cold |
-| In-band S21 ripple | at most 1 dB | 1.85 dB, open (0.94 dB at tt) | ss_hot |
-| gm1 R(Rpar), sigma over mean, 20 samples | at most 2.5% | 3.1%, open (2.6% at ff_cold) | tt |
-| S21 at 4 GHz, 20 samples, fast MOS, 1.32 V, 105 C, wcs | 11 to 15 dB | 14.59 to 14.88 dB | crossing |
-| S21, 3.1 to 4.85 GHz, 20 samples, tt, 1.08 V, 105 C | at least 11 dB | 10.80 dB, open | crossing |
-| Tester's trim check on the pins | no failed step | none failed | tt, ss_hot |
+| S21, 3.1 to 4.85 GHz | at least 11 dB | 11.12 dB (10.90 dB at the worst of 20 mismatch samples, open) | ss_hot |
+| NF, 3.1 to 4.85 GHz, source at 290 K | at most 4.5 dB | 4.14 dB | ss_hot |
+| S11, 3.1 to 4.85 GHz | at most -8 dB | -9.00 dB | ss_hot |
+| Rollett K / abs(delta), 1 to 12 GHz, codes 0 and 15 | above 1 / below 1 | 21.4 / 0.67 | tt / ss_hot |
+| S21 at 4 GHz after the trim, 20 samples a corner | 11 to 15 dB | 12.38 to 13.71 dB | ff_cold, ss_cold |
+| S21 at 4 GHz, tt, no mismatch | 13.0 +/- 0.2 dB | 12.98 dB (code 2) | tt |
+| Burst gain after power-up and trim | at least 11 dB | 12.87 dB (12.92 dB at tt) | ss_hot |
+| Supply power after trim | at most 14 mW at tt | 13.41 mW | tt |
+| Standby supply current, 2 us and 3 us after entry | at most 1 uA at tt | 0.393 uA (1.91 uA at ss_hot, printed) | tt |
+| Standby current, 2 us less 3 us | within 0.1 uA | 0.039 uA | ss_hot |
+| Wake-up to 0.5 dB of the 4 GHz gain | at most 500 ns | 181 ns | ss_hot |
+| Model S21 against the transistors at 4 GHz, all 16 codes | within 0.5 dB | 0.255 dB | ss_hot |
+| Model IIP3 at code 4, outside the fit | within 1 dB | -0.80 dB | ss_cold |
+| In-band S21 ripple | at most 1 dB | 1.94 dB, open (0.98 dB at tt) | ss_hot |
+| gm1 R(Rpar), sigma over mean, 20 samples | at most 2.5% | 3.4%, open (2.6% at ff_cold) | tt |
+| S21 at 4 GHz, 20 samples, fast MOS, 1.32 V, 105 C, wcs | 11 to 15 dB | 14.48 to 14.84 dB | crossing |
+| S21, 3.1 to 4.85 GHz, 20 samples, tt, 1.08 V, 105 C | at least 11 dB | 10.63 dB, open | crossing |
+| Tester's trim check on the pins, with its standby step | no failed step | none failed | tt, ss_hot |
 
-The datasheet gives every row at every corner, the curves, the settled spread, the supply current against code, the model's parameters and the tester's check, each from that run, and the whole grid of crossings of the ranges (`make crossings` at commit a3bffc9, whose circuits commit 5875406 keeps). Every locked row holds at every corner. The open items, printed by CI from signoff/pending, are the band's ripple at ss_hot, the trim's spread, the band floor at typical MOS, 1.08 V and 105 C, and the NF stretch row. Every hot corner with typical or wcs passives rests on trim code 0, where the trim no longer acts: the Design Notes (sections 2.6 and 2.7) give the attempts and why the hot end of the window holds so little. The clean-clone CI run of commit 5875406 took 24.0 minutes on 8 cores.
+The datasheet gives every row at every corner, the standby currents and wake-up at every corner, the extracted capacitance of the wires between the blocks, the curves, the model's parameters and the tester's check, each from that run, and the whole grid of crossings of the ranges (`make crossings` at commit 9174dcd, whose circuits commit d2a5531 keeps; its benches differ only in the first instant of the search transient). The standby rows also hold over 20 mismatch samples (`make standby-mismatch` at commit 8f4ad8c: 0.390 to 0.396 uA at tt, wake-up 181 to 201 ns at ss_hot) and at every crossing (wake-up at most 281 ns). Every locked row holds at every corner. The open items, printed by CI from signoff/pending, are the band floor over mismatch at ss_hot, the band's ripple at ss_hot, the trim's spread, the band floor at typical MOS, 1.08 V and 105 C, the NF stretch row, and the current density of block ports that the macro's wires meet. The clean-clone CI run of commit d2a5531 was stopped in uwb_lna's fault checks 30 minutes after it began, its spec checks alone having taken 21.6 minutes, so CI runs over the 30 minutes aimed at on 8 cores.
 
 ![S21, S11 and NF at each corner](doc/plots/rf_curves.png)
 
-![lna_core layout](doc/plots/lna_core_layout.png)
+![lna_macro layout](doc/plots/lna_macro_layout.png)
 
 ## Tools
 
