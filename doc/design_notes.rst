@@ -1179,7 +1179,12 @@ the macro was drawn, the settle bench over 20 samples (signoff sim at commit
 a3bffc9, the blocks' own extractions) read 12.13 to 12.89 dB at
 ss_132_hot_bcs, the crossing of the lowest S21 at 4 GHz. On the macro the
 nominal floor at tt_108_hot fell from 10.99 to 10.84 dB, and no other
-crossing went under 11 dB.
+crossing went under 11 dB. The crossing rows of the clean-clone CI run of
+commit d2a5531 read 10.63 to 11.06 dB at tt_108_hot over 20 samples, and
+14.48 to 14.84 dB of settled S21 at ff_132_hot_wcs, 0.16 dB inside the
+ceiling. At ss_hot, which is the crossing ss_108_hot_wcs, the band floor
+over 20 samples fell to 10.90 dB on the macro (11.08 dB on the blocks' own
+extractions), so that project row is now open.
 
 The standby current, bound at tt alone, reaches 25 uA at fast MOS, 1.32 V
 and 105 C, all of it leakage: the reading 1 us later differs by at most
