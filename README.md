@@ -45,7 +45,7 @@ Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout 
 | S21, 3.1 to 4.85 GHz, 20 samples, tt, 1.08 V, 105 C | at least 11 dB | 10.63 dB, open | crossing |
 | Tester's trim check on the pins, with its standby step | no failed step | none failed | tt, ss_hot |
 
-The datasheet gives every row at every corner, the standby currents and wake-up at every corner, the extracted capacitance of the wires between the blocks, the curves, the model's parameters and the tester's check, each from that run, and the whole grid of crossings of the ranges (`make crossings` at commit 9174dcd, whose circuits commit d2a5531 keeps; its benches differ only in the first instant of the search transient). The standby rows also hold over 20 mismatch samples (`make standby-mismatch` at commit 8f4ad8c: 0.390 to 0.396 uA at tt, wake-up 181 to 201 ns at ss_hot) and at every crossing (wake-up at most 281 ns). Every locked row holds at every corner. The open items, printed by CI from signoff/pending, are the band floor over mismatch at ss_hot, the band's ripple at ss_hot, the trim's spread, the band floor at typical MOS, 1.08 V and 105 C, the NF stretch row, and the current density of block ports that the macro's wires meet. The clean-clone CI run of commit d2a5531 was stopped in uwb_lna's fault checks 30 minutes after it began, its spec checks alone having taken 21.6 minutes, so CI runs over the 30 minutes aimed at on 8 cores.
+The datasheet gives every row at every corner, the standby currents and wake-up at every corner, the extracted capacitance of the wires between the blocks, the curves, the model's parameters and the tester's check, each from that run, and the whole grid of crossings of the ranges (`make crossings` at commit 9174dcd, whose circuits commit d2a5531 keeps; its benches differ only in the first instant of the search transient). The standby rows also hold over 20 mismatch samples (`make standby-mismatch` at commit 8f4ad8c: 0.390 to 0.396 uA at tt, wake-up 181 to 201 ns at ss_hot) and at every crossing (wake-up at most 281 ns). Every locked row holds at every corner. The open items, printed by CI from signoff/pending, are the band floor over mismatch at ss_hot, the band's ripple at ss_hot, the trim's spread, the band floor at typical MOS, 1.08 V and 105 C, the NF stretch row, and the current density of block ports that the macro's wires meet. The clean-clone CI run of commit 9c17c6c, whose circuits and benches are those of d2a5531, passed in 30.9 minutes on 8 cores (SIGNOFF PASS on the four blocks and the macro, SIGNOFF OPEN on uwb_lna and crossings with only items of signoff/pending failing, every planted fault caught, 259 tests passed), just over the 30 minutes aimed at.
 
 ![S21, S11 and NF at each corner](doc/plots/rf_curves.png)
 
