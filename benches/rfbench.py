@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # rfbench.py   Trim-search benches of the whole LNA macro
 # ----------------------------------------------------------------------------
-"""The command benches lna, settle, function and model.
+"""The command benches lna, settle, function, model, standby, wake and powerup.
 
 Each writes one ngspice deck into $SIGNOFF_DIR around $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, runs the trim search on the clock with the logic in the
@@ -65,15 +65,15 @@ def port_cards():
     ]
 
 
-def macro_cards(supply="dc {vdd}", enable="dc {vdd}"):
+def macro_cards(supply="dc {vdd}", enable="dc {vdd}", reference="dc {50u * iref_scale}", release_ns=RESET_RELEASE_NS):
     return [
         f"Vdd    vdd    0 {supply}",
         f"Ven    en     0 {enable}",
-        "Iref   0 iref dc {50u * iref_scale}",
+        f"Iref   0 iref {reference}",
         "Rshunt iref 0 10meg",
         "Vclk   clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)",
         "Rclk   clk_source clk 100",
-        f"Vrst   rst_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {{vdd}})",
+        f"Vrst   rst_source 0 pwl(0 0 {release_ns}n 0 {release_ns + 1}n {{vdd}})",
         "Rrst   rst_source rst_n 100",
         "Xdut   rf_in rf_out iref code0 code1 code2 code3 strobe search cmp active wake vdd 0 uwb_lna",
     ]
@@ -265,6 +265,63 @@ def function(env):
     print(f"output_amplitude_mv = {amplitude * 1e3:.6g}")
     print(f"gain_db = {20 * math.log10(2 * amplitude / TONE_VOLTS):.6g}")
     print(f"power_mw = {power * 1e3:.6g}")
+
+
+# ============================================================================
+# Power-up bench
+# ============================================================================
+# The first step of the tester's trim check: vdd and iref rise together from
+# zero and rst_n is released POWERUP_WAIT_NS after both have arrived. The
+# code it reaches is held against the code of the same corner with the bias
+# at its operating point from the start, as in every other bench. Icarus
+# runs once an ngspice process, so the two searches are two runs. Where they
+# reach the same code, vg at their ends shows whether both bias points and
+# mismatch draws agree.
+
+POWERUP_RAMP_NS  = 20
+POWERUP_WAIT_NS  = 200
+SEARCH_NS        = SEARCH_END_NS - RESET_RELEASE_NS     # release to done, a clock to spare
+
+
+def search_columns():
+    return ["v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(done)", f"v({MACRO}.vg)"]
+
+
+def searched_code(path, vdd):
+    """The code and vg at the end of a search transient's table, where done must be high."""
+    _, columns = rfmeas.read_table(path, search_columns())
+    if columns["v(done)"][-1] < 0.8 * vdd:
+        raise MeasureError(f"the search in {Path(path).name} never asserted done")
+    code = rfmeas.settled_code([columns[f"v(code{bit})"][-1] for bit in range(4)], vdd)
+    return code, float(columns[f"v({MACRO}.vg)"][-1])
+
+
+def powerup(env):
+    folder, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
+    ramp = f"pwl(0 0 {POWERUP_RAMP_NS}n {{vdd}})"
+    reference_ramp = f"pwl(0 0 {POWERUP_RAMP_NS}n {{50u * iref_scale}})"
+    release = POWERUP_RAMP_NS + POWERUP_WAIT_NS
+    runs = {
+        "settled": macro_cards(),
+        "powerup": macro_cards(supply=ramp, reference=reference_ramp, release_ns=release),
+    }
+    stops = {"settled": RESET_RELEASE_NS + SEARCH_NS, "powerup": release + SEARCH_NS}
+    columns = " ".join(search_columns())
+    build_logic(folder)
+    codes, vg = {}, {}
+    for name, cards in runs.items():
+        lines = deck_head(f"power-up bench: {name} bias, then the search", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        lines += port_cards() + cards
+        lines += control([f"save {columns}", f"tran 1n {stops[name]}n 0 2n", f"wrdata {name}.txt {columns}"])
+        run_ngspice(folder, name, lines)
+        codes[name], vg[name] = searched_code(Path(folder, f"{name}.txt"), vdd)
+    print(f"wait_ns = {POWERUP_WAIT_NS}")
+    print(f"code_settled = {codes['settled']}")
+    print(f"code_powerup = {codes['powerup']}")
+    print(f"code_shift = {codes['powerup'] - codes['settled']}")
+    if codes["powerup"] == codes["settled"]:
+        difference = 1000 * (vg["powerup"] - vg["settled"])
+        print(f"vg_difference_mv = {difference:.4g}")
 
 
 # ============================================================================
@@ -748,7 +805,8 @@ def replica_margins(time, columns, strobe):
 
 
 def main(argv):
-    benches = {"lna": lna, "settle": settle, "function": function, "model": model, "standby": standby, "wake": wake}
+    benches = {"lna": lna, "settle": settle, "function": function, "model": model, "standby": standby, "wake": wake,
+               "powerup": powerup}
     return rfmeas.run_actions(argv, benches, lambda bench: bench(environment()))
 
 

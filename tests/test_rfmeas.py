@@ -190,6 +190,70 @@ def test_held_code_must_agree_with_what_ngspice_held(tmp_path):
         rfbench.held_code(tmp_path, "no echo\n", 1.2)
 
 
+def test_searched_code_reads_the_end_of_the_search():
+    assert rfbench.searched_code(CASES / "powerup_code3.txt", 1.08) == (3, pytest.approx(0.62))
+    assert rfbench.searched_code(CASES / "powerup_code5.txt", 1.08) == (5, pytest.approx(0.60))
+
+
+@pytest.mark.parametrize("name", ["powerup_not_done.txt", "search_code6.txt", "garbled_sp.txt", "no_such_table.txt"])
+def test_searched_code_refuses_an_unfinished_missing_or_garbled_table(name):
+    with pytest.raises(MeasureError):
+        rfbench.searched_code(CASES / name, 1.08)
+
+
+def run_powerup(tmp_path, monkeypatch, codes):
+    """The power-up bench with each ngspice run replaced by a table of the code in codes."""
+    decks = {}
+
+    def run(folder, name, lines, minutes=10):
+        decks[name] = "\n".join(lines)
+        Path(folder, f"{name}.txt").write_text((CASES / codes[name]).read_text())
+        return ""
+
+    monkeypatch.setattr(rfbench, "build_logic", lambda folder: None)
+    monkeypatch.setattr(rfbench, "run_ngspice", run)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_macro a\n.ends\n")
+    rfbench.powerup({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.08", "SIGNOFF_HEADER": "header.spice",
+                     "SIGNOFF_NETLIST": str(netlist)})
+    return decks
+
+
+@pytest.mark.parametrize("powerup, settled, shift", [(3, 5, -2), (5, 3, 2), (5, 5, 0)])
+def test_powerup_gives_its_code_less_the_settled_one(tmp_path, monkeypatch, capsys, powerup, settled, shift):
+    run_powerup(tmp_path, monkeypatch, {"powerup": f"powerup_code{powerup}.txt", "settled": f"powerup_code{settled}.txt"})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (printed["code_powerup"], printed["code_settled"], printed["code_shift"]) == (str(powerup), str(settled), str(shift))
+
+
+def test_powerup_ramps_vdd_and_iref_together_and_releases_after_the_wait(tmp_path, monkeypatch):
+    decks = run_powerup(tmp_path, monkeypatch, {"powerup": "powerup_code5.txt", "settled": "powerup_code5.txt"})
+    release = rfbench.POWERUP_RAMP_NS + rfbench.POWERUP_WAIT_NS
+    ramp = rfbench.POWERUP_RAMP_NS
+    assert f"Vdd    vdd    0 pwl(0 0 {ramp}n {{vdd}})" in decks["powerup"]
+    assert f"Iref   0 iref pwl(0 0 {ramp}n {{50u * iref_scale}})" in decks["powerup"]
+    assert f"Vrst   rst_source 0 pwl(0 0 {release}n 0 {release + 1}n {{vdd}})" in decks["powerup"]
+    assert "Vdd    vdd    0 dc {vdd}" in decks["settled"]
+    assert "Iref   0 iref dc {50u * iref_scale}" in decks["settled"]
+
+
+def test_powerup_fails_when_a_search_never_ends(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        run_powerup(tmp_path, monkeypatch, {"powerup": "powerup_not_done.txt", "settled": "powerup_code5.txt"})
+
+
+@pytest.mark.parametrize("powerup, settled, difference", [("powerup_code5_vg_high.txt", "powerup_code5.txt", "1"),
+                                                          ("powerup_code5.txt", "powerup_code5_vg_high.txt", "-1")])
+def test_powerup_gives_the_vg_difference_at_the_same_code(tmp_path, monkeypatch, capsys, powerup, settled, difference):
+    run_powerup(tmp_path, monkeypatch, {"powerup": powerup, "settled": settled})
+    assert f"vg_difference_mv = {difference}\n" in capsys.readouterr().out
+
+
+def test_powerup_gives_no_vg_difference_across_codes(tmp_path, monkeypatch, capsys):
+    run_powerup(tmp_path, monkeypatch, {"powerup": "powerup_code3.txt", "settled": "powerup_code5.txt"})
+    assert "vg_difference_mv" not in capsys.readouterr().out
+
+
 def test_tone_amplitude_on_uneven_samples():
     rng = np.random.default_rng(7)
     time = np.sort(np.concatenate([[0, 4e-9], rng.uniform(0, 4e-9, 4000)]))
