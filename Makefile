@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all logic layout lef merged wire-caps typical crossings standby-mismatch mismatch-share replica-reference test signoff pytest plots clean
+.PHONY: all logic layout lef merged wire-caps typical crossings standby-mismatch powerup-mismatch mismatch-share replica-reference test signoff pytest plots clean
 
 # ============================================================================
 # Build
@@ -98,18 +98,27 @@ SIGNOFF_CORNERS := tt ss_cold ss_hot ff_cold
 CROSSINGS := $(filter-out $(SIGNOFF_CORNERS),$(shell awk '/^\[\[corner\]\]/ {corner = 1; next} \
                  corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' signoff/crossings.toml))
 
+# CROSSING_BENCHES picks the benches, for example CROSSING_BENCHES=powerup.
+
+CROSSING_BENCHES ?= lna standby wake powerup
+empty :=
+space := $(empty) $(empty)
+
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@printf '%s\n' $(CROSSINGS) | xargs -P 8 -I NAME sh -c \
-	    'signoff sim signoff/crossings.toml lna standby wake --corner NAME --samples 0 -j 1 --out $(BUILD)/crossings/NAME \
-	        > $(BUILD)/crossings/NAME.log 2>&1; grep -E "^(lna|standby|wake) NAME" $(BUILD)/crossings/NAME.log'
+	    'signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner NAME --samples 0 -j 1 --out $(BUILD)/crossings/NAME \
+	        > $(BUILD)/crossings/NAME.log 2>&1; grep -E "^($(subst $(space),|,$(strip $(CROSSING_BENCHES)))) NAME" $(BUILD)/crossings/NAME.log'
 
 # ============================================================================
-# Standby rows over mismatch, outside CI
+# Rows over mismatch, outside CI
 # ============================================================================
 
 standby-mismatch: all
-	signoff sim benches/standby_mismatch.toml standby wake --samples 20 -j 8 --out $(BUILD)/standby_mismatch
+	signoff sim benches/mismatch.toml standby wake --samples 20 -j 8 --out $(BUILD)/standby_mismatch
+
+powerup-mismatch: all
+	signoff sim benches/mismatch.toml powerup --samples 20 -j 8 --out $(BUILD)/powerup_mismatch
 
 # ============================================================================
 # Share of the settled spread, outside CI

@@ -279,7 +279,7 @@ def function(env):
 # mismatch draws agree.
 
 POWERUP_RAMP_NS  = 20
-POWERUP_WAIT_NS  = 200
+POWERUP_WAIT_NS  = 3000
 SEARCH_NS        = SEARCH_END_NS - RESET_RELEASE_NS     # release to done, a clock to spare
 
 
