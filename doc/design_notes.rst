@@ -459,6 +459,34 @@ swapped levels turns it back, so the bridges' first-point 0 reads as active
 high, trim_sar's reset value, and the macro is awake from the initial
 solution on.
 
+1.39 Power-up search two codes low at ss_cold
+---------------------------------------------
+
+Every bench applied iref as a DC source from the first instant, and the
+function bench ramped vdd alone, so the bias lines started at their operating
+point and no bench ran the datasheet's power-up step. The power-up bench
+ramps vdd and iref together from zero in 20 ns. With rst_n released 200 ns
+later, as the datasheet then gave, the search at ss_cold settled on code 3,
+against code 5 with the bias settled (signoff sim of the power-up bench at
+ss_cold, commit bfa5325). The cause is the filter on the gate of the
+comparator reference's cascode, 92 kohm and 4 pF from the iref line. With
+rst_n held low (scratch deck of that bench at ss_cold), ncasc sat 407 mV
+under its final value at 0.2 us, 92 mV at 1 us, 13.5 mV at 2 us and 2.0 mV
+at 3 us, a time constant of about 0.52 us. The iref line itself
+was 5.3 mV low at 1 us. The same deck with rst_n released 0.5 and 1.0 us
+after the ramp settled on code 4, and after 1.5 and 2.0 us on code 5.
+
+No circuit was changed. The datasheet now asks for rst_n to be held low for
+3 us after vdd and iref have reached their values, and the power-up bench
+releases it then. signoff sim at commit 06142dc gave the settled code at the
+four corners (2, 5, 0 and 7), with vg at the end of both searches within
+8 uV, and make powerup-mismatch at the same commit gave it at ss_cold over
+20 samples, whose settled codes run from 3 to 6, with vg within 6.2 uV in
+each sample, so the two runs of a sample share their mismatch draw. The
+power-up bench runs at every crossing in make crossings (section 3). The
+row powerup_code holds the code at the four corners, and
+powerup_code_slow_cold at the other slow crossings at -40 C.
+
 2. Attempts at Missed Limits
 ============================
 

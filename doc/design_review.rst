@@ -321,3 +321,10 @@ The findings are listed below with their severity.
        code step and M1's own draw, so 3% is carried into the margins.
      - Row gm1_rpar_spread (pending), the band floor rows over 20 samples
        and s21_settled.
+   * - R32
+     - vdd and iref arriving together with rst_n released 200 ns later
+       settle two codes low at ss_cold while ncasc's 92 kohm, 4 pF filter
+       charges.
+     - moderate
+     - rst_n is held low for 3 us.
+     - Rows powerup_code and powerup_code_slow_cold, make powerup-mismatch.

@@ -63,6 +63,12 @@ CROSSED_WAKE = (
     ("wake_ns",            "Wake-up (ns)",          0),
 )
 
+POWERUP = (
+    ("wait_ns",            "Wait (ns)",             0),
+    ("code_settled",       "Settled code",          0),
+    ("code_powerup",       "Code after power-up",   0),
+)
+
 MODEL = (
     ("code",                "Code",                   0),
     ("s21_transistor_db",   "S21 MOS (dB)",           2),
@@ -127,6 +133,7 @@ ROWS = (
     ("standby_current", "Standby current (uA)",                   "<= 1",           3, ("tt",)),
     ("standby_flat",    "Standby current, 2 us less 3 us (uA)",   "-0.1 to 0.1",    3, CORNERS),
     ("wake_time",       "Wake-up to 0.5 dB (ns)",                 "<= 500",         0, CORNERS),
+    ("powerup_code",    "Code after power-up less settled code",  "0",              0, CORNERS),
 )
 
 STRETCH = (
@@ -264,6 +271,11 @@ def main(argv):
             "",
             *log_table(logs("wake", CORNERS), WAKE),
         ],
+        "powerup": [
+            f"The power-up bench of {label} gives the codes below, with no mismatch.",
+            "",
+            *log_table(logs("powerup", CORNERS), POWERUP),
+        ],
         "wires": wires,
     }
     notes = {
@@ -277,6 +289,10 @@ def main(argv):
             *log_table(crossing_logs(crossings, crossing_names(), "standby"), CROSSED_STANDBY),
             "",
             *log_table(crossing_logs(crossings, crossing_names(), "wake"), CROSSED_WAKE),
+            "",
+            "The power-up bench of the same runs gives the codes below.",
+            "",
+            *log_table(crossing_logs(crossings, crossing_names(), "powerup"), POWERUP),
         ],
     }
     for path, document_blocks in ((ROOT / "doc" / "datasheet.rst", blocks), (ROOT / "doc" / "design_notes.rst", notes)):

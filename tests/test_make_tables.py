@@ -89,6 +89,11 @@ def test_crossings_table_known_answer():
     assert row == ["     - 10", "     - 11.59", "     - 12.58", "     - 1.02", "     - 2.81", "     - -11.41", "     - 9.04"]
 
 
+def test_powerup_table_known_answer():
+    lines = make_tables.log_table([("ss_cold", CASES / "lna_logs" / "powerup.log")], make_tables.POWERUP)
+    assert lines[lines.index("   * - ss_cold") + 1:] == ["     - 3000", "     - 5", "     - 4"]
+
+
 BEGIN, END = make_tables.markers("rows")
 
 

@@ -67,7 +67,7 @@ The tests, which CI runs through `.ci/run`: every configuration in signoff/ thro
 
     make test
 
-`make all` draws the blocks, places and wires them into the hard macro lna_macro and writes its LEF abstract (build/lef/), extracts each block and the macro with `signoff extract` and merges the parallel fingers of every device into one instance (build/merged/; every row of signoff/uwb_lna.toml simulates the macro's). Outside CI, `make crossings` runs the lna, standby and wake benches on the whole grid of crossings of the ranges (the corners of signoff/crossings.toml, whose rows at the crossings nearest the limits CI runs), `make standby-mismatch` runs the standby rows over 20 mismatch samples, and `make mismatch-share` runs the settle bench with mismatch in some blocks only. `make replica-reference` writes benches/replica_reference.txt, the schematic currents that the replica row of gm_replica holds the drawn pair to; the row fails when the file no longer matches its sources.
+`make all` draws the blocks, places and wires them into the hard macro lna_macro and writes its LEF abstract (build/lef/), extracts each block and the macro with `signoff extract` and merges the parallel fingers of every device into one instance (build/merged/; every row of signoff/uwb_lna.toml simulates the macro's). Outside CI, `make crossings` runs the lna, standby, wake and power-up benches on the whole grid of crossings of the ranges (the corners of signoff/crossings.toml, whose rows at the crossings nearest the limits CI runs; `CROSSING_BENCHES=powerup` picks benches), `make standby-mismatch` and `make powerup-mismatch` run the standby rows and the power-up row over 20 mismatch samples, and `make mismatch-share` runs the settle bench with mismatch in some blocks only. `make replica-reference` writes benches/replica_reference.txt, the schematic currents that the replica row of gm_replica holds the drawn pair to; the row fails when the file no longer matches its sources.
 
 After a sign-off run, the model's parameter files, the datasheet's tables and its plots are written from its folder:
 
