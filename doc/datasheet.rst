@@ -858,7 +858,9 @@ Edge    Action
 No bench measures the latch's own resolution time; the benches read cmp
 before strobe falls, 100 ns after it rises. The search ends 1.0 us after
 reset, ten periods of the 10 MHz clock. The code holds until the next reset, and a
-reset during the search restarts it. A pause of the clock holds the search
+reset during the search restarts it. A held code does not follow
+temperature. The gain holds at the temperature of the search, so the search
+must be run again (a pulse of rst_n) after the die temperature has moved. A pause of the clock holds the search
 where it stands, and the search resumes on the next edge. The search returns
 the largest code under the target.
 

@@ -1,6 +1,6 @@
 # UWB Low-Band LNA with Power-Up gm Trim
 
-A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an impulse-radio ranging receiver, in IHP SG13G2 on sg13_lv MOS at 1.2 V. The core is a cascode common-source stage with active shunt partial feedback, shunt-series peaking and a source-follower output. At power-up a 4-bit successive-approximation search sets the bias so that gm1 times an rsil resistor is constant, which holds the gain to a ratio of like resistors over process and temperature. A standby mode, requested by en through the trim logic, cuts the macro to its leakage and keeps the trim code, and a switch across M1's gate feed brings the gain back within 0.5 dB in well under half a microsecond.
+A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an impulse-radio ranging receiver, in IHP SG13G2 on sg13_lv MOS at 1.2 V. The core is a cascode common-source stage with active shunt partial feedback, shunt-series peaking and a source-follower output. At power-up a 4-bit successive-approximation search sets the bias so that gm1 times an rsil resistor is constant, which holds the gain to a ratio of like resistors at the temperature and supply at which the search ran. A standby mode, requested by en through the trim logic, cuts the macro to its leakage and keeps the trim code, and a switch across M1's gate feed brings the gain back within 0.5 dB in well under half a microsecond.
 
 ```
               iref   code[3:0]                       strobe   search      cmp
