@@ -22,7 +22,7 @@ A low-noise amplifier hard macro for the lower UWB band (3.1 to 4.85 GHz) of an 
 
 ## Results
 
-Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), and layout/lna_macro.py places and wires them into the hard macro lna_macro (1283.84 by 162.80 um) and writes its LEF abstract. Each block and the macro pass the kit's DRC with zero errors, match in LVS and hold one row of their own in their configurations of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml and signoff/crossings.toml simulates the macro's own extraction, the wires between the blocks included, with the parallel fingers of each device merged into one instance (`make merged`), and the kit buffers that stand for the logic's pins. The figures below come from the sign-off run in the clean-clone CI run of commit d2a5531 (`signoff run` of every configuration: SIGNOFF PASS on the four blocks and the macro, SIGNOFF OPEN on crossings, and SIGNOFF FAIL on uwb_lna for the band floor over mismatch at ss_hot, which has since been put in signoff/pending), the worst over the four corners.
+Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout from the kit's PCells (layout/, `make layout`), and layout/lna_macro.py places and wires them into the hard macro lna_macro (1283.84 by 162.80 um) and writes its LEF abstract. Each block and the macro pass the kit's DRC with zero errors, match in LVS and hold one row of their own in their configurations of kind analog (signoff/NAME.toml). Every row of signoff/uwb_lna.toml and signoff/crossings.toml simulates the macro's own extraction, the wires between the blocks included, with the parallel fingers of each device merged into one instance (`make merged`), and the kit buffers that stand for the logic's pins. The figures below come from the sign-off run in the clean-clone CI run of commit a1c26e7 (`signoff run` of every configuration: SIGNOFF PASS on the four blocks and the macro, SIGNOFF OPEN on uwb_lna and crossings with only items of signoff/pending failing), the worst over the four corners.
 
 | Figure | Limit | Worst | At |
 |---|---|---|---|
@@ -44,8 +44,9 @@ Every block (lna_core, bias_dac, gm_replica, gm_comparator) is drawn in KLayout 
 | S21 at 4 GHz, 20 samples, fast MOS, 1.32 V, 105 C, wcs | 11 to 15 dB | 14.48 to 14.84 dB | crossing |
 | S21, 3.1 to 4.85 GHz, 20 samples, tt, 1.08 V, 105 C | at least 11 dB | 10.63 dB, open | crossing |
 | Tester's trim check on the pins, with its standby step | no failed step | none failed | tt, ss_hot |
+| Code after power-up with rst_n released 3 us after vdd and iref, less the settled code | 0 | 0 | every corner and slow, cold crossing |
 
-The datasheet gives every row at every corner, the standby currents and wake-up at every corner, the extracted capacitance of the wires between the blocks, the curves, the model's parameters and the tester's check, each from that run, and the whole grid of crossings of the ranges (`make crossings` at commit 9174dcd, whose circuits commit d2a5531 keeps; its benches differ only in the first instant of the search transient). The standby rows also hold over 20 mismatch samples (`make standby-mismatch` at commit 8f4ad8c: 0.390 to 0.396 uA at tt, wake-up 181 to 201 ns at ss_hot) and at every crossing (wake-up at most 281 ns). Every locked row holds at every corner. The open items, printed by CI from signoff/pending, are the band floor over mismatch at ss_hot, the band's ripple at ss_hot, the trim's spread, the band floor at typical MOS, 1.08 V and 105 C, the NF stretch row, and the current density of block ports that the macro's wires meet. The clean-clone CI run of commit 9c17c6c, whose circuits and benches are those of d2a5531, passed in 30.9 minutes on 8 cores (SIGNOFF PASS on the four blocks and the macro, SIGNOFF OPEN on uwb_lna and crossings with only items of signoff/pending failing, every planted fault caught, 259 tests passed), just over the 30 minutes aimed at.
+The datasheet gives every row at every corner, the standby currents and wake-up at every corner, the power-up codes, the extracted capacitance of the wires between the blocks, the curves, the model's parameters and the tester's check, each from that run, and the whole grid of crossings of the ranges (`make crossings` at commit 06142dc). The model's parameter files in model/parameters come from the same run. The standby rows also hold over 20 mismatch samples (`make standby-mismatch` at commit 8f4ad8c: 0.390 to 0.396 uA at tt, wake-up 181 to 201 ns at ss_hot) and at every crossing (wake-up at most 281 ns). The power-up search, with rst_n released 3 us after vdd and iref reach their values, gives the settled code at every crossing and over 20 mismatch samples at ss_cold (`make powerup-mismatch` at commit 06142dc), where a release 200 ns after them settled two codes low. A held code holds the gain only at the temperature of its search, so the search must be run again after the die temperature has moved (datasheet section 5.1). Every locked row holds at every corner. The open items, printed by CI from signoff/pending, are the band floor over mismatch at ss_hot, the band's ripple at ss_hot, the trim's spread, the band floor at typical MOS, 1.08 V and 105 C, the NF stretch row, and the current density of block ports that the macro's wires meet. The clean-clone CI run of commit a1c26e7 (`.ci/run` with an empty HOME) passed in 72.0 minutes on 8 cores (SIGNOFF PASS on the four blocks and the macro, SIGNOFF OPEN on uwb_lna and crossings with only items of signoff/pending failing, every planted fault caught, 273 tests passed), well over the 30 minutes aimed at. Design Notes section 4.3 gives its bench times.
 
 ![S21, S11 and NF at each corner](doc/plots/rf_curves.png)
 
