@@ -99,6 +99,8 @@ CROSSINGS := $(filter-out $(SIGNOFF_CORNERS),$(shell awk '/^\[\[corner\]\]/ {cor
                  corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3; corner = 0}' signoff/crossings.toml))
 
 # CROSSING_BENCHES picks the benches, for example CROSSING_BENCHES=powerup.
+# Each crossing's folder is emptied first, so doc/make_tables.py needs a
+# run of all four benches again afterwards.
 
 CROSSING_BENCHES ?= lna standby wake powerup
 empty :=

@@ -802,7 +802,8 @@ constant is 0.37 us at nominal values and about 0.5 us at ss_cold, and a
 search that starts while it settles compares against a moving reference and
 settles below its code. With rst_n released 200 ns after vdd and iref
 reached their values, the search at ss_cold settled on code 3 against
-code 5 (power-up bench at commit bfa5325).
+code 5 (power-up bench on the macro's extraction, signoff sim at commit
+bfa5325).
 
 The power-up bench ramps vdd and iref together from zero in 20 ns, releases
 rst_n 3 us later and runs the search. It compares the code with the code
@@ -842,7 +843,7 @@ The power-up bench of the sign-off run of the clean-clone CI run of commit a1c26
 With the 3 us wait the power-up search also reaches the settled code at
 every crossing of the ranges (Design Notes section 3), and over 20 mismatch
 samples at ss_cold, where the settled code runs from 3 to 6 (make
-powerup-mismatch at commit 06142dc).
+powerup-mismatch at commit 06142dc, on the macro's extraction).
 
 After rst_n is released, trim_sar raises search at the first clock edge and
 waits one clock for the replica pair and comparator to settle. It then sets
@@ -864,12 +865,13 @@ Edge    Action
 
 No bench measures the latch's own resolution time; the benches read cmp
 before strobe falls, 100 ns after it rises. The search ends 1.0 us after
-reset, ten periods of the 10 MHz clock. The code holds until the next reset, and a
-reset during the search restarts it. A held code does not follow
-temperature. The gain holds at the temperature of the search, so the search
-must be run again (a pulse of rst_n) after the die temperature has moved. A pause of the clock holds the search
-where it stands, and the search resumes on the next edge. The search returns
-the largest code under the target.
+reset, ten periods of the 10 MHz clock. The code holds until the next
+reset, and a reset during the search restarts it. A held code does not
+follow temperature. The gain holds at the temperature of the search, so the
+search must be run again (a pulse of rst_n) after the die temperature has
+moved. A pause of the clock holds the search where it stands, and the search
+resumes on the next edge. The search returns the largest code under the
+target.
 
 5.2 Tester's Trim Check
 -----------------------
