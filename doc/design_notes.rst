@@ -468,7 +468,7 @@ point and no bench ran the datasheet's power-up step. The power-up bench
 ramps vdd and iref together from zero in 20 ns. With rst_n released 200 ns
 later, as the datasheet then gave, the search at ss_cold settled on code 3,
 against code 5 with the bias settled (signoff sim of the power-up bench at
-ss_cold, commit bfa5325). The cause is the filter on the gate of the
+ss_cold on the macro's extraction, commit bfa5325). The cause is the filter on the gate of the
 comparator reference's cascode, 92 kohm and 4 pF from the iref line. With
 rst_n held low (scratch deck of that bench at ss_cold), ncasc sat 407 mV
 under its final value at 0.2 us, 92 mV at 1 us, 13.5 mV at 2 us and 2.0 mV
